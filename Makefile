@@ -1,0 +1,48 @@
+# Redit: TIMED register cells for IHP SG13G2.
+#   make        set up the venv, draw every cell, write every view (LEF, Liberty, Verilog, SPICE)
+#   make test   set up the venv, rebuild from source and run every sign-off check
+PY      := .venv/bin/python
+STAMP   := .venv/.stamp
+LIB     := libs.ref/redit_sg13g2
+CELLS   := redit_mux2_1
+export PYTHONHASHSEED := 0
+export OMP_NUM_THREADS := 1
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all setup gds pex lef lib verilog spice views rules test clean
+all: views
+
+$(STAMP): requirements.txt scripts/setup.sh
+	bash scripts/setup.sh
+setup: $(STAMP)
+
+gds: $(STAMP)
+	$(PY) -m redit.layout.library
+
+pex: gds
+	$(PY) -m redit.signoff.pex $(CELLS)
+
+lef: gds
+	$(PY) -m redit.views.lef
+
+lib: pex lef
+	$(PY) -m redit.char $(CELLS)
+
+verilog: lib
+	$(PY) -m redit.views.verilog
+
+spice: $(STAMP)
+	$(PY) -m redit.views.spice
+
+views: lef lib verilog spice
+
+# The rule table is regenerated from the kit only on purpose; tests check it still matches.
+rules: $(STAMP)
+	$(PY) -m redit.tech.extract
+
+test: gds pex
+	$(PY) -m pytest -p no:cacheprovider tests
+
+clean:
+	rm -rf build $(LIB)/gds

@@ -1,0 +1,37 @@
+"""The cells of the library: pins and logic, the one place every view reads them from."""
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    inputs: tuple
+    outputs: tuple
+    # output pin -> Boolean function in Liberty syntax (! & | ^, parentheses)
+    functions: dict = field(default_factory=dict)
+    # pins in the order of the hand-written CDL .SUBCKT line
+    port_order: tuple = ()
+    power: tuple = ("VDD", "VSS")
+
+    @property
+    def pins(self):
+        return self.port_order
+
+
+CELLS = {
+    "redit_mux2_1": CellSpec(
+        name="redit_mux2_1",
+        inputs=("A0", "A1", "S"),
+        outputs=("X",),
+        functions={"X": "(A0&!S)|(A1&S)"},
+        port_order=("A0", "A1", "S", "X", "VDD", "VSS"),
+    ),
+}
+
+
+def cell(name: str) -> CellSpec:
+    try:
+        return CELLS[name]
+    except KeyError:
+        known = ", ".join(sorted(CELLS))
+        raise KeyError(f"unknown cell {name!r}; redit/catalog.py knows: {known}") from None

@@ -1,0 +1,1 @@
+"""Cell generators: each module draws one family on the template."""
