@@ -24,6 +24,6 @@ def test_each_primitive_alone_is_drc_clean(kit_root):
     top, names = gallery.gallery()
     folder = kit.run_dir("test", "primitives")
     gds = write_gds([top], folder / "primitives.gds")
-    result = run_drc(gds, gallery.TOP, kit.run_dir("test", "primitives", "drc"))
+    result = run_drc(gds, gallery.TOP, kit.run_dir("test", "primitives", "drc"), threads=1)
     assert len(names) >= 10
     assert result.clean, result.summary()

@@ -47,19 +47,19 @@ def results(built):
     damaged = _damaged_mux(built)
     jobs = {}
     for cell in CELLS:
-        jobs[("drc", cell)] = lambda c=cell: run_drc(built[c], c, _folder("drc", c))
+        jobs[("drc", cell)] = lambda c=cell: run_drc(built[c], c, _folder("drc", c), threads=1)
         jobs[("lvs", cell)] = lambda c=cell: run_lvs(built[c], CDL, c, _folder("lvs", c))
 
         def array(c=cell):
             gds, top = arrays.abutment_array(lib, c, _folder("array", c))
-            return run_drc(gds, top, _folder("array", c, "drc"))
+            return run_drc(gds, top, _folder("array", c, "drc"), threads=1)
 
         def sandwich(c=cell):
             gds, top = arrays.kit_sandwich(lib, c, _folder("kitrow", c))
-            return run_drc(gds, top, _folder("kitrow", c, "drc"))
+            return run_drc(gds, top, _folder("kitrow", c, "drc"), threads=1)
         jobs[("drc_array", cell)] = array
         jobs[("drc_kitrow", cell)] = sandwich
-    jobs[("drc", "spacing_cut")] = lambda: run_drc(damaged["spacing_cut"], MUX, _folder("damaged", "spacing_cut", "drc"))
+    jobs[("drc", "spacing_cut")] = lambda: run_drc(damaged["spacing_cut"], MUX, _folder("damaged", "spacing_cut", "drc"), threads=1)
     for fault in ("a0_contact_removed", "a0_a1_swapped", "inner_node_cut"):
         jobs[("lvs", fault)] = lambda f=fault: run_lvs(damaged[f], CDL, MUX, _folder("damaged", f, "lvs"))
     keys = list(jobs)

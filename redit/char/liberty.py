@@ -1,0 +1,176 @@
+"""Write a Liberty (NLDM) file for one corner from characterisation results."""
+import re
+from pathlib import Path
+
+import numpy as np
+
+from redit.char import kitref
+from redit.char.characterise import DELAY_TABLES, POWER_TABLES, timing_groups
+from redit.char.logic import when_string
+from redit.kit import LIB_DIR, LIB_NAME
+
+DELAY_TEMPLATE = "redit_delay_template"
+POWER_TEMPLATE = "redit_power_template"
+
+
+def liberty_path(corner) -> Path:
+    return LIB_DIR / "lib" / f"{corner.library}.lib"
+
+
+def fmt(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def index_line(values) -> str:
+    return '"' + ", ".join(fmt(v) for v in values) + '"'
+
+
+class Writer:
+    def __init__(self):
+        self.lines, self.depth = [], 0
+
+    def line(self, text: str):
+        self.lines.append("  " * self.depth + text)
+
+    def attr(self, name, value, quote=False):
+        self.line(f'{name} : "{value}";' if quote else f"{name} : {value};")
+
+    def open(self, head: str):
+        self.line(head + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def table(self, name, template, slews, loads, rows):
+        self.open(f"{name} ({template})")
+        self.line(f"index_1 ({index_line(slews)});")
+        self.line(f"index_2 ({index_line(loads)});")
+        self.line("values ( \\")
+        body = [f"  {index_line(row)}" for row in rows]
+        for text in body[:-1]:
+            self.line(text + ", \\")
+        self.line(body[-1] + " \\")
+        self.line(");")
+        self.close()
+
+
+def header(w: Writer, corner, slews, loads):
+    w.attr("comment", f"{LIB_NAME}: characterised with ngspice by redit.char", quote=True)
+    w.attr("delay_model", "table_lookup")
+    w.line("capacitive_load_unit (1,pf);")
+    for name, unit in (("current_unit", "1uA"), ("leakage_power_unit", "1pW"),
+                       ("pulling_resistance_unit", "1kohm"), ("time_unit", "1ns"), ("voltage_unit", "1V")):
+        w.attr(name, unit, quote=True)
+    w.attr("default_max_transition", fmt(slews[-1]))
+    for name, value in kitref.thresholds().items():
+        w.attr(name, fmt(value))
+    w.attr("nom_process", 1)
+    w.attr("nom_temperature", fmt(corner.temp))
+    w.attr("nom_voltage", fmt(corner.vdd))
+    w.open(f"operating_conditions ({corner.library})")
+    w.attr("process", 1)
+    w.attr("temperature", fmt(corner.temp))
+    w.attr("voltage", fmt(corner.vdd))
+    w.close()
+    w.attr("default_operating_conditions", corner.library)
+    for head, name, variable in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
+                                 ("power_lut_template", POWER_TEMPLATE, "input_transition_time")):
+        w.open(f"{head} ({name})")
+        w.attr("variable_1", variable)
+        w.attr("variable_2", "total_output_net_capacitance")
+        w.line(f"index_1 ({index_line(slews)});")
+        w.line(f"index_2 ({index_line(loads)});")
+        w.close()
+
+
+def condition(w: Writer, state: dict):
+    if state:
+        w.attr("when", when_string(state), quote=True)
+        w.attr("sdf_cond", " && ".join(f"{p} == 1'b{v}" for p, v in state.items()), quote=True)
+
+
+def cell(w: Writer, result, area, area_source):
+    spec = result.spec
+    w.open(f"cell ({spec.name})")
+    w.line(f"/* area from {area_source} */")
+    w.attr("area", fmt(area))
+    w.attr("cell_leakage_power", fmt(np.mean([p for _, p in result.leakage])))
+    for state, power in result.leakage:
+        w.open("leakage_power ()")
+        w.attr("value", fmt(power))
+        w.attr("when", when_string(state), quote=True)
+        w.close()
+    delays, powers = timing_groups(result, "delay"), timing_groups(result, "power")
+    for output in spec.outputs:
+        w.open(f"pin ({output})")
+        w.attr("direction", "output")
+        w.attr("function", spec.functions[output], quote=True)
+        w.attr("min_capacitance", fmt(result.loads[0]))
+        w.attr("max_capacitance", fmt(result.loads[-1]))
+        for group in (g for g in delays if g.output == output):
+            w.open("timing ()")
+            w.attr("related_pin", group.related, quote=True)
+            condition(w, group.when)
+            w.attr("timing_sense", group.sense)
+            w.attr("timing_type", "combinational")
+            for name in DELAY_TABLES:
+                w.table(name, DELAY_TEMPLATE, result.slews, result.loads, group.tables[name])
+            w.close()
+        for group in (g for g in powers if g.output == output):
+            w.open("internal_power ()")
+            w.attr("related_pin", group.related, quote=True)
+            condition(w, group.when)
+            for name in POWER_TABLES:
+                w.table(name, POWER_TEMPLATE, result.slews, result.loads, group.tables[name])
+            w.close()
+        w.close()
+    for pin in spec.inputs:
+        caps = result.capacitance[pin]
+        w.open(f"pin ({pin})")
+        w.attr("direction", "input")
+        w.attr("max_transition", fmt(result.slews[-1]))
+        w.attr("capacitance", fmt(np.mean(caps["rise"] + caps["fall"])))
+        for edge in ("rise", "fall"):
+            w.attr(f"{edge}_capacitance", fmt(np.mean(caps[edge])))
+            w.line(f"{edge}_capacitance_range ({fmt(min(caps[edge]))}, {fmt(max(caps[edge]))});")
+        w.close()
+    w.close()
+
+
+def cell_blocks(text: str) -> dict:
+    """Cell name -> its `cell (...) { ... }` text, found by brace matching."""
+    blocks = {}
+    for match in re.finditer(r"^(\s*)cell \((\w+)\) \{", text, re.M):
+        depth, end = 0, match.start()
+        for end in range(match.end() - 1, len(text)):
+            depth += {"{": 1, "}": -1}.get(text[end], 0)
+            if depth == 0:
+                break
+        blocks[match.group(2)] = text[match.start():end + 1]
+    return blocks
+
+
+def write(results: list, corner, areas: dict, path: Path = None) -> Path:
+    """The Liberty file for `corner`, with the cells in `results` (CornerResults) replaced.
+
+    Cells characterised in earlier runs are kept as they are in the existing file, so
+    `python -m redit.char <cell>` can be run one cell at a time.
+    `areas` maps cell name -> (area um2, source text).
+    """
+    path = Path(path or liberty_path(corner))
+    blocks = cell_blocks(path.read_text()) if path.exists() else {}
+    for result in results:
+        w = Writer()
+        w.depth = 1
+        cell(w, result, *areas[result.spec.name])
+        blocks[result.spec.name] = "\n".join(w.lines)
+    w = Writer()
+    w.open(f"library ({corner.library})")
+    header(w, corner, results[0].slews, results[0].loads)
+    w.lines += [blocks[name] for name in sorted(blocks)]
+    w.close()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(w.lines) + "\n")
+    return path

@@ -1,0 +1,98 @@
+"""Running ngspice: one folder per deck, one thread per run, many decks in a process pool."""
+import multiprocessing
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from redit.kit import tech
+
+_MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)", re.I | re.M)
+_MEAS_NAME = re.compile(r"^\.meas\s+tran\s+(\w+)", re.I | re.M)
+_FAILED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=?\s*failed", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Deck:
+    folder: Path        # its own folder under build/char/
+    text: str           # the netlist, without .control
+    label: str = ""     # for progress reports
+
+
+def prologue(corner) -> str:
+    """Models, temperature and solver settings shared by every deck."""
+    return "\n".join([
+        f".lib cornerMOSlv.lib {corner.process}",
+        f".temp {corner.temp:g}",
+        # tighter than the defaults so tables are smooth enough to interpolate and
+        # sub-nA leakage currents are resolved; trtol=1 makes the step control follow fast
+        # edges (a 35 ps transition lands within 1 ps of a 2 ps fixed-step run) while
+        # quiet stretches still take large steps
+        ".option reltol=1e-4 abstol=1e-15 vntol=1e-7 trtol=1",
+        # one thread per run: we parallelise across decks instead
+        ".control\nset num_threads=1\n.endc",
+    ]) + "\n"
+
+
+def run(deck: Deck) -> dict:
+    """Run one deck in batch mode; return its .meas results by (lower-case) name."""
+    folder = Path(deck.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(tech() / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.cir").write_text(deck.text)
+    env = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=env,
+                          capture_output=True, text=True)
+    (folder / "ngspice.out").write_text(done.stdout + "\n--- stderr ---\n" + done.stderr)
+    if done.returncode != 0 or "error" in done.stderr.lower() and "fatal" in done.stderr.lower():
+        raise SimulationError(f"ngspice failed in {folder} (exit {done.returncode}); see ngspice.out")
+    failed = _FAILED.findall(done.stdout)
+    if failed:
+        raise SimulationError(f"{folder}: measurements failed: {failed[:8]}; see ngspice.out")
+    values = {name.lower(): float(value) for name, value in _MEASURE.findall(done.stdout)}
+    # ngspice can exit 0 after an error that skips the analysis; every .meas must report
+    missing = [name for name in _MEAS_NAME.findall(deck.text) if name.lower() not in values]
+    if missing:
+        raise SimulationError(f"{folder}: no result for {missing[:8]}; see ngspice.out")
+    return values
+
+
+def _run_indexed(job):
+    index, deck = job
+    return index, run(deck)
+
+
+def pool_size(jobs: int) -> int:
+    """One worker per core this process may use (taskset/cgroup limits count), at most one per deck."""
+    cores = os.cpu_count() or 1
+    if hasattr(os, "sched_getaffinity"):
+        cores = min(cores, len(os.sched_getaffinity(0)))
+    return max(1, min(jobs, cores))
+
+
+def run_all(decks, report=None) -> list:
+    """Run decks in a pool sized from this machine's cores; results in deck order.
+
+    `report(done, total, deck)` is called as each deck finishes (progress).
+    """
+    decks = list(decks)
+    results = [None] * len(decks)
+    workers = pool_size(len(decks))
+    context = multiprocessing.get_context("spawn" if sys.platform == "darwin" else "fork")
+    with context.Pool(workers) as pool:
+        for done, (index, values) in enumerate(pool.imap_unordered(_run_indexed, enumerate(decks)), 1):
+            results[index] = values
+            if report:
+                report(done, len(decks), decks[index])
+    return results
+
+
+def progress(done, total, deck):
+    print(f"[redit.char] {deck.label}: done ({total - done} of {total} left)", file=sys.stderr, flush=True)

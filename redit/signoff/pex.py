@@ -1,0 +1,128 @@
+"""Magic extraction of one cell with parasitic capacitances, ports in the schematic's order.
+
+Run as `python -m redit.signoff.pex <cell>`: reads build/gds/<cell>.gds and the library
+CDL, writes build/pex/<cell>/<cell>_pex.spice."""
+import re
+import sys
+import time
+from pathlib import Path
+
+from redit import kit
+from redit.signoff.kit_cells import subckt_ports, subckt_text
+from redit.signoff.tool_run import ToolError, log_tail, require_tool, run_logged
+
+MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
+NETGEN_SETUP = "libs.tech/netgen/ihp-sg13g2_setup.tcl"
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def _magic_script(gds: Path, cell: str, port_netlist: Path, out_dir: Path, out_name: str,
+                  with_caps: bool) -> str:
+    caps = "ext2spice cthresh 0" if with_caps else "ext2spice cthresh infinite"
+    # readspice before extraction so Magic orders the ports as the schematic does;
+    # hierarchy off gives one flat .subckt whatever sub-cells the layout is built from
+    return "\n".join([
+        f"gds read {{{gds}}}",
+        f"load {cell}",
+        f"readspice {{{port_netlist}}}",
+        f"extract path {{{out_dir}}}",
+        "extract do local",
+        "extract all",
+        "ext2spice lvs",
+        caps,
+        "ext2spice hierarchy off",
+        "ext2spice subcircuit top on",
+        f"ext2spice -o {{{out_dir / out_name}}}",
+        "quit -noprompt",
+        "",
+    ])
+
+
+def _run_magic(gds, cell, schematic_cdl, out_dir, out_name, with_caps, check=True) -> Path:
+    require_tool("magic")
+    rcfile = kit.kit_file(MAGICRC)
+    gds, out_dir = Path(gds).resolve(), Path(out_dir).resolve()
+    if not gds.is_file():
+        raise FileNotFoundError(f"extraction input {gds} does not exist")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    port_netlist = out_dir / f"{cell}_ports.spice"
+    port_netlist.write_text(subckt_text(schematic_cdl, cell))
+    out = out_dir / out_name
+    out.unlink(missing_ok=True)
+    script = out_dir / f"{Path(out_name).stem}.tcl"
+    script.write_text(_magic_script(gds, cell, port_netlist, out_dir, out_name, with_caps))
+    log = f"{Path(out_name).stem}_magic.log"
+    run_logged(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, script], out_dir, log)
+    if not out.is_file():
+        raise ToolError(f"Magic wrote no {out}:\n" + log_tail(out_dir / log))
+    if check:
+        _check_netlist(out, cell, subckt_ports(schematic_cdl, cell))
+    return out
+
+
+def _check_netlist(netlist: Path, cell: str, want_ports: list):
+    """The extracted .subckt must be usable as the schematic's drop-in: same port order,
+    transistors as the kit's model subcircuits."""
+    text = netlist.read_text()
+    header = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text,
+                       re.IGNORECASE | re.MULTILINE)
+    if not header:
+        raise ToolError(f"{netlist}: no .subckt {cell}")
+    got = header.group(1).split()
+    if [p.upper() for p in got] != [p.upper() for p in want_ports]:
+        raise ToolError(f"{netlist}: ports {got} differ from the schematic's {want_ports} "
+                        "(a pin label missing or misplaced in the layout?)")
+    models = {[tok for tok in line.split() if "=" not in tok][-1]
+              for line in text.splitlines() if line[:1] in ("X", "x")}
+    if not any(model in KIT_DEVICES for model in models):
+        raise ToolError(f"{netlist}: no {' or '.join(KIT_DEVICES)} instance extracted")
+
+
+def extract_cell(gds, cell: str, schematic_cdl, out_dir) -> Path:
+    """<out_dir>/<cell>_pex.spice: devices plus every coupling and ground capacitance."""
+    return _run_magic(gds, cell, schematic_cdl, out_dir, f"{cell}_pex.spice", with_caps=True)
+
+
+def _cdl_to_spice(text: str) -> str:
+    """CDL writes transistors as M cards; Magic writes the same devices as X instances of
+    the kit's model subcircuits, and netgen only pairs like with like."""
+    return re.sub(r"^M", "XM", text, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def netgen_lvs(gds, cell: str, schematic_cdl, run_dir) -> tuple:
+    """Second-opinion LVS: Magic netlist against the schematic in netgen.
+    Returns (match, report path); netgen's exit code is always 0, so the report decides."""
+    require_tool("netgen")
+    # one tool per folder: Magic's files under magic/, netgen's under netgen/
+    run_dir = Path(run_dir).resolve()
+    layout = _run_magic(gds, cell, schematic_cdl, run_dir / "magic", f"{cell}_layout.spice",
+                        with_caps=False, check=False)  # netgen itself reports pin trouble
+    netgen_dir = run_dir / "netgen"
+    netgen_dir.mkdir(parents=True, exist_ok=True)
+    schematic = netgen_dir / f"{cell}_schematic.spice"  # netgen wants the .spice ending
+    schematic.write_text(_cdl_to_spice(subckt_text(schematic_cdl, cell)))
+    report = netgen_dir / f"{cell}_netgen.out"
+    report.unlink(missing_ok=True)
+    run_logged(["netgen", "-batch", "lvs", f"{layout} {cell}", f"{schematic} {cell}",
+                kit.kit_file(NETGEN_SETUP), report], netgen_dir, f"{cell}_netgen.log")
+    if not report.is_file():
+        raise ToolError(f"netgen wrote no {report}:\n"
+                        + log_tail(netgen_dir / f"{cell}_netgen.log"))
+    text = report.read_text(errors="replace")
+    return "Circuits match uniquely" in text and "failed pin matching" not in text, report
+
+
+def main(argv) -> int:
+    if len(argv) != 1:
+        print("usage: python -m redit.signoff.pex <cell>", file=sys.stderr)
+        return 2
+    cell = argv[0]
+    start = time.monotonic()
+    out = extract_cell(kit.BUILD / "gds" / f"{cell}.gds", cell,
+                       kit.LIB_DIR / "cdl" / f"{kit.LIB_NAME}.cdl", kit.BUILD / "pex" / cell)
+    print(f"{out} ({time.monotonic() - start:.1f} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

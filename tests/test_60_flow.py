@@ -1,0 +1,65 @@
+"""CI step 6: a routed block of sg13g2 logic around our row cell redit_mux2_1.
+
+One ORFS run (flow/mux_block, build/flow/mux_block/) is shared by every test here; the kit's
+DRC, LVS and OpenSTA run once on it. The damaged case re-runs only LVS, with the CDL of
+redit_mux2_1 having A0 and A1 swapped, and must fail.
+
+REDIT_FLOW_LIB=standin runs the same tests on a stand-in library built under build/ (the kit's
+mux2_1 renamed): a check of the mechanism only, never of our cells.
+"""
+import os
+
+import pytest
+
+from redit import flowrun, kit
+
+DESIGN = "mux_block"
+
+
+@pytest.fixture(scope="session")
+def block():
+    kit.pdk_root()  # a missing kit fails here with `nokit`
+    standin = os.environ.get("REDIT_FLOW_LIB") == "standin"
+    if not standin:
+        flowrun.library_files(kit.LIB_DIR)  # a missing view fails here, naming it
+    return flowrun.execute(DESIGN, standin=standin)
+
+
+def test_block_routes(block):
+    assert block.gds.is_file()
+    assert flowrun.route_violations(block) == 0, "the detailed router left violations"
+    assert sum(block.cells.values()) >= 30
+
+
+def test_block_uses_our_cell(block):
+    n = block.cells.get(flowrun.OUR_CELL, 0)
+    assert n >= 3, f"6_final.v has {n} {flowrun.OUR_CELL}; synthesis or resizing lost them"
+
+
+def test_block_drc_clean(block):
+    assert block.drc.reports, "no lyrdb written"
+    assert block.drc.total == 0, block.drc.summary()
+
+
+def test_block_lvs_match(block):
+    assert block.lvs.match, block.lvs.summary()
+    # LVS must have compared our cell's transistors, not purged it as a black box
+    assert flowrun.lvs_sees_cell(block.lvs, flowrun.OUR_CELL), block.lvs.summary()
+
+
+def test_block_sta_through_our_cell(block):
+    sta = block.sta
+    assert not [e for e in sta["errors"] if e.startswith("Error")], sta["errors"]
+    assert sta["cells"] >= 3
+    assert sta["through_cell"], sta["path"]
+    for corner in ("typ", "slow"):
+        assert corner in sta["slack"], sta
+        assert sta["slack"][corner]["setup"] > 0, sta["slack"]
+        assert sta["slack"][corner]["hold"] > 0, sta["slack"]
+
+
+def test_block_lvs_fails_with_swapped_mux_inputs(block):
+    bad = flowrun.run_lvs_step(block, "lvs_swap_a0_a1", swap_pins=("A0", "A1"))
+    assert not bad.match, "LVS passed with A0/A1 of redit_mux2_1 swapped in the CDL"
+    # the block is built so that the swap is a topology change, not just a port renaming
+    assert not bad.xref_match, bad.summary()

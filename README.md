@@ -1,0 +1,40 @@
+# Redit — TIMED register cells for IHP SG13G2
+
+Standard cells and (later) a hard macro for IHP SG13G2: the Time Dilation (TIMED)
+error-tolerant register, its control head, delay and hold-fix cells, and a Razor slice
+to compare against. Every cell is drawn by our own Python (gdstk) from a rule table
+taken from the kit; KLayout, Magic, netgen, ngspice and OpenROAD only check.
+
+## The two commands
+
+On a fresh machine (Debian with the EDA tools and the kit in `$PDK_ROOT`, default `/opt/pdk`):
+
+```
+make          # set up .venv (Python 3.11) and build every cell and view
+make test     # set up .venv, rebuild from source, run every sign-off check
+```
+
+`.ci/run` runs `make test` and prints `UNMET.md`, the one list of figures not yet met.
+
+## What is where
+
+| path | what |
+|---|---|
+| `tech/ihp-sg13g2/rules.json` | rule table: every value with its rule name and kit source (`make rules` regenerates it) |
+| `doc/TEMPLATE.md` | the cell template: height, rails, wells, implants, tracks, columns |
+| `redit/tech/` | rule-table extractor and loader |
+| `redit/layout/` | primitives, the row frame, cell generators (`cells/`), library build |
+| `redit/views/` | LEF (from the layout), Liberty, Verilog, SPICE writers |
+| `redit/char/` | ngspice characterisation |
+| `redit/signoff/` | wrappers around the kit's DRC and LVS, Magic extraction, kit XOR, test arrays |
+| `flow/` | OpenROAD (ORFS) blocks that use our cells |
+| `libs.ref/redit_sg13g2/` | the library in the kit's shape: `cdl lef lib verilog spice doc` (+ built `gds`) |
+| `tests/` | pytest sign-off; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs taken from elsewhere |
+
+## Conventions
+
+- Layout in integer nm on the kit's 5 nm grid, written with a fixed timestamp: the same
+  source gives a byte-identical GDS.
+- One run folder per tool run under `build/`; ngspice runs single-threaded, pools sized
+  from `nproc`; seeds fixed (`PYTHONHASHSEED=0`, `OR_SEED`).
+- GDS, extraction output, waveforms and routed results are built, never committed.
