@@ -2,7 +2,6 @@
 
     python -m redit.flowrun mux_block              # our library from libs.ref/redit_sg13g2
     python -m redit.flowrun mux_block --kit-only   # the same block with the kit's mux2_1
-    python -m redit.flowrun mux_block --standin    # mechanism test: a renamed kit mux2_1
 
 Steps, each in its own folder under build/flow/<run>/:
   flow  make -f $FLOW_HOME/Makefile ... finish (WORK_HOME=build/flow/<run>), then 6_final.cdl
@@ -16,20 +15,18 @@ Pass/fail comes from result files, never from exit codes. The flow itself is inc
 a second call with unchanged inputs only re-runs the checks.
 """
 import argparse
-import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from redit import kit
-from redit.signoff.drc import DrcResult, count_markers
+from redit.signoff.drc import DrcResult, run_drc
 from redit.signoff.lvs import LvsResult, run_lvs
-from redit.signoff.tool_run import ToolError, fresh_dir, log_tail
+from redit.signoff.tool_run import ToolError, fresh_dir, log_tail, run_logged, worker_count
 
 FLOW_SRC = kit.REPO / "flow"
 FLOW_BUILD = kit.BUILD / "flow"
@@ -53,10 +50,6 @@ def say(msg: str) -> None:
     print(f"[flowrun {time.strftime('%H:%M:%S')}] {msg}", flush=True)
 
 
-def nproc() -> int:
-    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
-
-
 def flow_home() -> Path:
     home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     if not (Path(home) / "Makefile").is_file():
@@ -73,72 +66,6 @@ def library_files(lib_dir: Path) -> dict:
         raise FileNotFoundError("our library is incomplete (run `make gds` and the Liberty/LEF "
                                 "writers first); missing:\n  " + "\n  ".join(missing))
     return files
-
-
-def _liberty_cell_block(text: str, cell: str) -> tuple:
-    """(start, end) of `cell (name) { ... }` in a Liberty text, by brace depth."""
-    m = re.search(r"^\s*cell\s*\(\s*\"?%s\"?\s*\)\s*\{" % re.escape(cell), text, re.M)
-    if not m:
-        raise ValueError(f"cell {cell} not in Liberty")
-    depth, i = 0, m.end() - 1
-    while i < len(text):
-        ch = text[i]
-        if ch == "{":
-            depth += 1
-        elif ch == "}":
-            depth -= 1
-            if depth == 0:
-                return m.start(), i + 1
-        elif ch == '"':
-            i = text.index('"', i + 1)
-        elif text.startswith("/*", i):
-            i = text.index("*/", i) + 1
-        i += 1
-    raise ValueError(f"unbalanced braces in cell {cell}")
-
-
-def make_standin(out_dir: Path) -> Path:
-    """A stand-in library under build/ only: the kit's sg13g2_mux2_1 renamed redit_mux2_1.
-
-    It tests the flow mechanism before our cells exist; it is never written into the repo."""
-    out_dir = Path(out_dir)
-    if kit.BUILD.resolve() not in out_dir.resolve().parents:
-        raise ValueError(f"the stand-in library goes under {kit.BUILD} only, not {out_dir}")
-    ref = kit.stdcell()
-    for sub in ("lef", "gds", "lib", "cdl"):
-        (out_dir / sub).mkdir(parents=True, exist_ok=True)
-    # LEF: the kit's macro, renamed
-    lef = (ref / "lef" / "sg13g2_stdcell.lef").read_text()
-    head = lef[:re.search(r"^MACRO ", lef, re.M).start()]
-    head = re.sub(r"^SITE\s+(\S+).*?^END\s+\1\s*$", "", head, flags=re.M | re.S)  # the kit LEF has it
-    m = re.search(r"^MACRO %s\n.*?^END %s\n" % (KIT_CELL, KIT_CELL), lef, re.M | re.S)
-    body = m.group(0).replace(KIT_CELL, OUR_CELL)
-    (out_dir / LIB_FILES["lef"]).write_text(head + body + "END LIBRARY\n")
-    # Liberty: library header + the one cell, renamed, with its own footprint
-    for corner, kit_name in KIT_LIBS.items():
-        text = (ref / "lib" / kit_name).read_text()
-        first = re.search(r"^\s*cell\s*\(", text, re.M).start()
-        start, end = _liberty_cell_block(text, KIT_CELL)
-        cell = text[start:end].replace(KIT_CELL, OUR_CELL)
-        cell = re.sub(r'cell_footprint\s*:\s*"[^"]*"', 'cell_footprint : "redit_mux2"', cell)
-        header = re.sub(r"library\s*\(\s*\"?sg13g2_stdcell[^)]*\)", "library (redit_standin_%s)" % corner,
-                        text[:first], count=1)
-        (out_dir / LIB_FILES[corner]).write_text(header + cell + "\n}\n")
-    # CDL: the kit's subcircuit, renamed
-    cdl = (ref / "cdl" / "sg13g2_stdcell.cdl").read_text()
-    m = re.search(r"^\.SUBCKT %s .*?^\.ENDS" % KIT_CELL, cdl, re.M | re.S | re.I)
-    (out_dir / LIB_FILES["cdl"]).write_text(m.group(0).replace(KIT_CELL, OUR_CELL) + "\n")
-    # GDS: the kit's cell, renamed
-    import klayout.db as db
-    layout = db.Layout()
-    layout.read(str(ref / "gds" / "sg13g2_stdcell.gds"))
-    src = layout.cell(KIT_CELL)
-    out = db.Layout()
-    out.dbu = layout.dbu
-    dst = out.create_cell(OUR_CELL)
-    dst.copy_tree(src)
-    out.write(str(out_dir / LIB_FILES["gds"]))
-    return out_dir
 
 
 def assemble_cdl(our_cdl, out: Path, swap_pins: tuple = None) -> Path:
@@ -202,20 +129,12 @@ class FlowRun:
     def make_args(self) -> list:
         args = ["make", "-f", str(flow_home() / "Makefile"),
                 f"DESIGN_CONFIG={FLOW_SRC / self.design / 'config.mk'}",
-                f"WORK_HOME={self.run_dir}", f"NUM_CORES={nproc()}", f"OR_SEED={OR_SEED}"]
+                f"WORK_HOME={self.run_dir}", f"NUM_CORES={worker_count()}", f"OR_SEED={OR_SEED}"]
         if self.kit_only:
             args.append("REDIT_KIT_ONLY=1")
         else:
             args += [f"REDIT_LIB_DIR={self.lib_dir}", f"REDIT_CDL={self.cell_cdl}"]
         return args
-
-
-def run_logged(cmd, run_dir: Path, log_name: str, env=None) -> int:
-    """cmd in run_dir, output in run_dir/log_name, no time limit (the flow is bounded by
-    its own iteration counts); the exit code is returned, never trusted alone."""
-    with open(Path(run_dir) / log_name, "w") as out:
-        return subprocess.run([str(c) for c in cmd], cwd=run_dir, stdout=out,
-                              stderr=subprocess.STDOUT, env=env).returncode
 
 
 def _env() -> dict:
@@ -289,20 +208,8 @@ def count_cells(netlist: Path) -> dict:
 
 
 def run_drc_step(run: FlowRun) -> DrcResult:
-    """The kit's run_drc.py on the routed GDS, with --mp=nproc; markers counted with
-    redit.signoff.drc.count_markers (whose run_drc has no --mp)."""
-    deck = kit.kit_file("libs.tech/klayout/tech/drc/run_drc.py")
-    run_dir = fresh_dir(run.run_dir / "drc", "*.lyrdb")
-    cmd = [kit.klayout_python(), deck, f"--path={run.gds}", f"--topcell={run.design}",
-           f"--run_dir={run_dir}", "--no_density", f"--mp={nproc()}"]
-    t0 = time.monotonic()
-    run_logged(cmd, run_dir, "redit_drc.log")  # exit 1 = markers: read the lyrdb
-    result = DrcResult(run.design, run_dir, seconds=time.monotonic() - t0)
-    result.reports = sorted(run_dir.glob("*.lyrdb"))
-    if not result.reports:
-        raise ToolError(f"DRC wrote no lyrdb in {run_dir}:\n" + log_tail(run_dir / "redit_drc.log"))
-    for report in result.reports:
-        result.by_category.update(count_markers(report))
+    """The kit's run_drc.py on the routed GDS, split over all cores (--mp)."""
+    result = run_drc(run.gds, run.design, run.run_dir / "drc", mp=worker_count())
     run.times["drc"] = result.seconds
     return result
 
@@ -415,28 +322,20 @@ def summary(run: FlowRun) -> str:
     return "\n".join(lines)
 
 
-def execute(design: str, kit_only: bool = False, standin: bool = False, lib_dir=None,
+def execute(design: str, kit_only: bool = False, lib_dir=None,
             run_name: str = None, checks: bool = True) -> FlowRun:
     if not (FLOW_SRC / design / "config.mk").is_file():
         raise FileNotFoundError(f"no flow/{design}/config.mk")
     kit.pdk_root()  # NoKit first
-    if kit_only:
-        suffix = "_kit"
-    elif standin:
-        suffix = "_standin"
-    else:
-        suffix = ""
-    run_dir = (FLOW_BUILD / (run_name or design + suffix)).resolve()
-    if standin:
-        lib_dir = make_standin(FLOW_BUILD / "standin_lib")
+    run_dir = (FLOW_BUILD / (run_name or design + ("_kit" if kit_only else ""))).resolve()
     run = FlowRun(design, run_dir, kit_only=kit_only,
                   lib_dir=None if kit_only else Path(lib_dir or kit.LIB_DIR).resolve())
-    say(f"flow: ORFS {design} -> {run_dir} (NUM_CORES={nproc()}, OR_SEED={OR_SEED})")
+    say(f"flow: ORFS {design} -> {run_dir} (NUM_CORES={worker_count()}, OR_SEED={OR_SEED})")
     run_flow(run)
     say(f"flow done in {run.times['flow']:.1f} s: {sum(run.cells.values())} cells, "
         f"{run.cells.get(run.through_cell, 0)} x {run.through_cell}")
     if checks:
-        say(f"drc: run_drc.py --no_density --mp={nproc()} on {run.gds.name}")
+        say(f"drc: run_drc.py --no_density --mp={worker_count()} on {run.gds.name}")
         run.drc = run_drc_step(run)
         say(f"drc done in {run.times['drc']:.1f} s: {run.drc.total} marker(s)")
         say("lvs: run_lvs.py --run_mode=deep against 6_final.cdl + kit CDL + our CDL")
@@ -454,13 +353,12 @@ def main(argv=None) -> int:
     ap.add_argument("design", help="a folder under flow/, e.g. mux_block")
     group = ap.add_mutually_exclusive_group()
     group.add_argument("--kit-only", action="store_true", help="the kit's mux2_1 in place of ours")
-    group.add_argument("--standin", action="store_true", help="a renamed kit mux2_1 built under build/")
     group.add_argument("--lib-dir", help="our library folder (default libs.ref/redit_sg13g2)")
     ap.add_argument("--run-name", help="folder under build/flow/ (default: the design name)")
     ap.add_argument("--no-checks", action="store_true", help="stop after the flow")
     args = ap.parse_args(argv)
     try:
-        run = execute(args.design, args.kit_only, args.standin, args.lib_dir, args.run_name,
+        run = execute(args.design, args.kit_only, args.lib_dir, args.run_name,
                       checks=not args.no_checks)
     except kit.NoKit as err:
         print(err, file=sys.stderr)

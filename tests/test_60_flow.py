@@ -3,12 +3,7 @@
 One ORFS run (flow/mux_block, build/flow/mux_block/) is shared by every test here; the kit's
 DRC, LVS and OpenSTA run once on it. The damaged case re-runs only LVS, with the CDL of
 redit_mux2_1 having A0 and A1 swapped, and must fail.
-
-REDIT_FLOW_LIB=standin runs the same tests on a stand-in library built under build/ (the kit's
-mux2_1 renamed): a check of the mechanism only, never of our cells.
 """
-import os
-
 import pytest
 
 from redit import flowrun, kit
@@ -19,10 +14,8 @@ DESIGN = "mux_block"
 @pytest.fixture(scope="session")
 def block():
     kit.pdk_root()  # a missing kit fails here with `nokit`
-    standin = os.environ.get("REDIT_FLOW_LIB") == "standin"
-    if not standin:
-        flowrun.library_files(kit.LIB_DIR)  # a missing view fails here, naming it
-    return flowrun.execute(DESIGN, standin=standin)
+    flowrun.library_files(kit.LIB_DIR)  # a missing view fails here, naming it
+    return flowrun.execute(DESIGN)
 
 
 def test_block_routes(block):

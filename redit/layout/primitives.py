@@ -64,29 +64,28 @@ def poly_contact(d: Drawing, cx: int, cy: int):
     return cont, pad
 
 
-def via1(d: Drawing, cx: int, cy: int, horizontal_caps: bool = True):
-    """Via1 with Metal1 (V1.c, V1.c1) and Metal2 (M2.c, M2.c1) landings: enclosure on two
-    sides, end caps on the other two. Minimum areas are left to the wires that land here."""
-    a = d.rules["V1.a"]
-    h = a // 2
-    via = d.rect("Via1", cx - h, cy - h, cx + h, cy + h)
-    for metal, side, cap in (("Metal1", d.rules["V1.c"], d.rules["V1.c1"]),
-                             ("Metal2", d.rules["M2.c"], d.rules["M2.c1"])):
+def _via(d: Drawing, cut: str, size_rule: str, landings, cx: int, cy: int, horizontal_caps: bool):
+    """A square via cut with a landing on each metal: (metal, side rule, end-cap rule)."""
+    h = d.rules[size_rule] // 2
+    via = d.rect(cut, cx - h, cy - h, cx + h, cy + h)
+    for metal, side_rule, cap_rule in landings:
+        side, cap = d.rules[side_rule], d.rules[cap_rule]
         ex, ey = (cap, side) if horizontal_caps else (side, cap)
         d.rect(metal, cx - h - ex, cy - h - ey, cx + h + ex, cy + h + ey)
     return via
+
+
+def via1(d: Drawing, cx: int, cy: int, horizontal_caps: bool = True):
+    """Via1 with Metal1 (V1.c, V1.c1) and Metal2 (M2.c, M2.c1) landings: enclosure on two
+    sides, end caps on the other two. Minimum areas are left to the wires that land here."""
+    return _via(d, "Via1", "V1.a", (("Metal1", "V1.c", "V1.c1"), ("Metal2", "M2.c", "M2.c1")),
+                cx, cy, horizontal_caps)
 
 
 def via2(d: Drawing, cx: int, cy: int, horizontal_caps: bool = True):
     """Via2 with Metal2 (Vn.c, V2.c1) and Metal3 (M3.c, M3.c1) landings."""
-    a = d.rules["Vn.a"]
-    h = a // 2
-    via = d.rect("Via2", cx - h, cy - h, cx + h, cy + h)
-    for metal, side, cap in (("Metal2", d.rules["Vn.c"], d.rules["V2.c1"]),
-                             ("Metal3", d.rules["M3.c"], d.rules["M3.c1"])):
-        ex, ey = (cap, side) if horizontal_caps else (side, cap)
-        d.rect(metal, cx - h - ex, cy - h - ey, cx + h + ex, cy + h + ey)
-    return via
+    return _via(d, "Via2", "Vn.a", (("Metal2", "Vn.c", "V2.c1"), ("Metal3", "M3.c", "M3.c1")),
+                cx, cy, horizontal_caps)
 
 
 def tie_strip(d: Drawing, kind: str, x0: int, x1: int, yc: int, half: int, cont_pitch_nm: int,

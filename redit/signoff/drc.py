@@ -51,9 +51,10 @@ def count_markers(lyrdb: Path) -> Counter:
     return counts
 
 
-def run_drc(gds, topcell: str, run_dir, threads: int = None) -> DrcResult:
+def run_drc(gds, topcell: str, run_dir, threads: int = None, mp: int = None) -> DrcResult:
     """DRC of topcell in gds, results in run_dir. threads=None keeps the kit's default (one
-    KLayout thread per core); runs of small cells in a pool go as fast with threads=1."""
+    KLayout thread per core); runs of small cells in a pool go as fast with threads=1.
+    mp splits a large layout over that many processes (run_drc.py --mp)."""
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise FileNotFoundError(f"DRC input {gds} does not exist")
@@ -64,6 +65,8 @@ def run_drc(gds, topcell: str, run_dir, threads: int = None) -> DrcResult:
     if threads:
         # despite its name, run_drc.py hands --density_thr to every KLayout run it starts
         cmd.append(f"--density_thr={threads}")
+    if mp:
+        cmd.append(f"--mp={mp}")
     start = time.monotonic()
     run_logged(cmd, run_dir, "redit_drc.log")  # exit 1 just means markers: read the lyrdb
     result = DrcResult(topcell, run_dir, seconds=time.monotonic() - start)

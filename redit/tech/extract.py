@@ -15,6 +15,7 @@ import sys
 from pathlib import Path
 
 from redit import kit
+from redit.views.regen import write_or_check
 
 TABLE = kit.REPO / "tech" / "ihp-sg13g2" / "rules.json"
 TECH_JSON = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
@@ -139,17 +140,7 @@ def main(argv=None):
     except kit.NoKit as err:
         print(err, file=sys.stderr)
         return 1
-    if args.check:
-        if not args.out.exists() or args.out.read_text() != text:
-            print(f"{args.out} differs from the kit; run: python -m redit.tech.extract", file=sys.stderr)
-            return 1
-        print(f"{args.out}: matches the kit")
-        return 0
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
-    print(f"wrote {args.out} ({len(json.loads(text)['rules'])} rules)")
-    return 0
-
+    return write_or_check(args.out, text, args.check, "python -m redit.tech.extract")
 
 if __name__ == "__main__":
     sys.exit(main())

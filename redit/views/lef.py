@@ -13,6 +13,7 @@ import gdstk
 from redit import kit
 from redit.catalog import cell as cell_spec
 from redit.tech.rules import sg13g2
+from redit.views.regen import write_or_check
 
 LEF = kit.LIB_DIR / "lef" / f"{kit.LIB_NAME}.lef"
 NM = 1000
@@ -141,17 +142,7 @@ def main(argv=None):
     if not gds.exists():
         raise SystemExit(f"{gds} missing; build it with: make gds")
     text = library_lef(gds, sorted(GENERATORS))
-    if args.check:
-        if not args.out.exists() or args.out.read_text() != text:
-            print(f"{args.out} differs from the LEF regenerated from {gds}", file=sys.stderr)
-            return 1
-        print(f"{args.out}: equals the regenerated LEF")
-        return 0
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
-    print(f"wrote {args.out}")
-    return 0
-
+    return write_or_check(args.out, text, args.check, "make lef")
 
 if __name__ == "__main__":
     sys.exit(main())

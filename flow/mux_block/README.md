@@ -7,8 +7,7 @@ OR_SEED 42, NUM_CORES from the CPU affinity (`nproc`).
 
     python -m redit.flowrun mux_block              # our library (libs.ref/redit_sg13g2)
     python -m redit.flowrun mux_block --kit-only   # same block, the kit's sg13g2_mux2_1
-    python -m redit.flowrun mux_block --standin    # renamed kit mux2_1, built under build/ only
-    pytest tests/test_6x_flow.py
+    pytest tests/test_60_flow.py
 
 Our cell comes in through ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_TYP_LIBS and
 ADDITIONAL_SLOW_LIBS (ADDITIONAL_LIBS is not read on this platform), CDL_FILE = the kit's
@@ -29,7 +28,7 @@ IGNORE_TOP_PORTS_MISMATCH) reported every circuit Match; only the pin-name check
 | run_lvs.py --run_mode=deep | 10-12 s | 12 s |
 | OpenSTA typ + slow with SPEF | 0.3 s | 0.3 s |
 | fresh total (driver) | ~2.5 min | 3 min 37 s |
-| pytest tests/test_6x_flow.py, flow reused (make up to date) | 99 s | ~2.2 min (estimate) |
-| pytest tests/test_6x_flow.py, fresh build/ | ~2.8 min (estimate) | ~4 min (estimate) |
+| pytest tests/test_60_flow.py, flow reused (make up to date) | 99 s | ~2.2 min (estimate) |
+| pytest tests/test_60_flow.py, fresh build/ | ~2.8 min (estimate) | ~4 min (estimate) |
 
 Results were identical on 2 and 8 cores (cells, DRC 0, LVS match, slacks to the ps).
