@@ -41,6 +41,7 @@ LIB_FILES = {
     "gds": "gds/redit_sg13g2.gds",
     "typ": "lib/redit_sg13g2_typ_1p20V_27C.lib",
     "slow": "lib/redit_sg13g2_slow_1p08V_125C.lib",
+    "fast": "lib/redit_sg13g2_fast_1p32V_m40C.lib",
     "cdl": "cdl/redit_sg13g2.cdl",
 }
 KIT_LIBS = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}

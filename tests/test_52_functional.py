@@ -1,9 +1,10 @@
 """6(c): ngspice on the extracted netlist and the Verilog model in Icarus agree on every input
-combination and transition, at the typical and the slow corner; swapped inputs are caught."""
+combination and transition, at every corner (typ, slow, fast, hot); swapped inputs are caught."""
 import pytest
 
 from redit.catalog import CELLS
 from redit.char import checks, netlist
+from redit.char.corners import CORNERS
 
 ASYMMETRIC = {"redit_mux2_1": ("A0", "A1")}    # two inputs whose exchange changes the function
 
@@ -24,4 +25,4 @@ def test_swapped_inputs_are_caught(name):
                                    folder / f"{name}_swapped.spice")
     differences = checks.functional_differences(spec, damaged, folder)
     corners = {d.split()[1] for d in differences}
-    assert corners == {"typ", "slow"}, differences
+    assert corners == {c.name for c in CORNERS}, differences

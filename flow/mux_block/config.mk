@@ -25,6 +25,7 @@ else
   export ADDITIONAL_GDS      = $(REDIT_LIB_DIR)/gds/redit_sg13g2.gds
   export ADDITIONAL_TYP_LIBS = $(REDIT_LIB_DIR)/lib/redit_sg13g2_typ_1p20V_27C.lib
   export ADDITIONAL_SLOW_LIBS = $(REDIT_LIB_DIR)/lib/redit_sg13g2_slow_1p08V_125C.lib
+  export ADDITIONAL_FAST_LIBS = $(REDIT_LIB_DIR)/lib/redit_sg13g2_fast_1p32V_m40C.lib
   # write_cdl needs every master's .SUBCKT: the driver assembles kit CDL + ours.
   ifneq ($(REDIT_CDL),)
     export CDL_FILE = $(REDIT_CDL)

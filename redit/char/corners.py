@@ -30,6 +30,9 @@ class Corner:
 CORNERS = (
     Corner("typ", "mos_tt", 1.20, 27.0),
     Corner("slow", "mos_ss", 1.08, 125.0),
+    Corner("fast", "mos_ff", 1.32, -40.0),
+    # our users' hottest corner (the kit has no Liberty here): hold is checked at 150 C
+    Corner("hot", "mos_ss", 1.08, 150.0),
 )
 
 

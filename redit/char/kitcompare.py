@@ -61,11 +61,12 @@ def plan(spec, netlist: Path, root: Path, corners=CORNERS):
                 worst[key] = max(worst.get(key, -np.inf), figures[f"cell_{edge}"][0][0])
         rows = []
         for corner in corners:
-            kit_lib = libparse.parse(kit_file(f"libs.ref/sg13g2_stdcell/lib/{KIT_LIBERTY[corner.name]}"))
-            kit_cell = kit_lib.one("cell", kit_spec.name)
+            kit_name = KIT_LIBERTY.get(corner.name)
+            kit_cell = (libparse.parse(kit_file(f"libs.ref/sg13g2_stdcell/lib/{kit_name}")).one("cell", kit_spec.name)
+                        if kit_name else None)
             for output in spec.outputs:
                 for related in COMPARED_INPUTS.get(spec.name, spec.inputs):
-                    timing = tables.unconditional_timing(kit_cell, output, related)
+                    timing = tables.unconditional_timing(kit_cell, output, related) if kit_cell else None
                     for edge in ("rise", "fall"):
                         arc = f"{related}->{output}"
                         ours, kit = worst[(corner.name, arc, edge, "ours")], worst[(corner.name, arc, edge, "kit")]
@@ -73,7 +74,8 @@ def plan(spec, netlist: Path, root: Path, corners=CORNERS):
                         rows.append({"corner": corner.name, "arc": arc, "edge": edge,
                                      "ours_ps": ours * 1e3, "kit_ps": kit * 1e3, "ratio": ours / kit,
                                      "kit_pex_ps": kit_pex * 1e3, "pex_ratio": ours / kit_pex,
-                                     "kit_liberty_ps": tables.table_at(timing, f"cell_{edge}", SLEW, LOAD) * 1e3})
+                                     "kit_liberty_ps": tables.table_at(timing, f"cell_{edge}", SLEW, LOAD) * 1e3
+                                     if timing else None})
         return rows
 
     return decks, collect
@@ -94,7 +96,9 @@ def write_report(spec, netlist: Path, rows: list, path: Path = None) -> Path:
              "| corner | arc | edge | ours ps | kit pex ps | ours/kit pex | kit schematic ps | kit Liberty ps |",
              "|---|---|---|---|---|---|---|---|"]
     lines += [f"| {r['corner']} | {r['arc']} | {r['edge']} | {r['ours_ps']:.1f} | {r['kit_pex_ps']:.1f} | "
-              f"{r['pex_ratio']:.3f} | {r['kit_ps']:.1f} | {r['kit_liberty_ps']:.1f} |" for r in rows]
+              f"{r['pex_ratio']:.3f} | {r['kit_ps']:.1f} | "
+              + (f"{r['kit_liberty_ps']:.1f} |" if r['kit_liberty_ps'] is not None else "(no kit Liberty) |")
+              for r in rows]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
