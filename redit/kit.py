@@ -41,6 +41,14 @@ def klayout_python() -> str:
     return os.environ.get("PYTHON_EXE") or str(REPO / ".venv" / "bin" / "python")
 
 
+def cores() -> int:
+    """Cores this process may use (what `nproc` says: taskset and cgroups count);
+    REDIT_JOBS caps it on a shared machine. Every pool and --mp is sized from this."""
+    n = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+    cap = os.environ.get("REDIT_JOBS")
+    return max(1, min(n, int(cap))) if cap else n
+
+
 def run_dir(*parts: str) -> Path:
     """A fresh folder under build/ for one tool run (never shared between tools)."""
     path = BUILD.joinpath(*parts)

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from redit.kit import tech
+from redit.kit import cores
 
 _MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)", re.I | re.M)
 _MEAS_NAME = re.compile(r"^\.meas\s+tran\s+(\w+)", re.I | re.M)
@@ -71,10 +72,7 @@ def _run_indexed(job):
 
 def pool_size(jobs: int) -> int:
     """One worker per core this process may use (taskset/cgroup limits count), at most one per deck."""
-    cores = os.cpu_count() or 1
-    if hasattr(os, "sched_getaffinity"):
-        cores = min(cores, len(os.sched_getaffinity(0)))
-    return max(1, min(jobs, cores))
+    return max(1, min(jobs, cores()))
 
 
 def run_all(decks, report=None) -> list:

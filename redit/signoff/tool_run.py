@@ -1,9 +1,9 @@
 """Running one external tool in its own folder, and running many such runs at once."""
-import os
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from redit.kit import cores
 
 
 class ToolError(RuntimeError):
@@ -50,10 +50,7 @@ def log_tail(path: Path, lines: int = 15) -> str:
 
 
 def worker_count() -> int:
-    """All cores by default (CI); REDIT_JOBS caps it on a shared machine."""
-    cap = os.environ.get("REDIT_JOBS")
-    cores = os.cpu_count() or 1
-    return max(1, min(cores, int(cap))) if cap else cores
+    return cores()
 
 
 def run_parallel(calls):
