@@ -1,6 +1,7 @@
 """The kit's KLayout DRC (run_drc.py --no_density), judged by counting the markers it writes.
 
-Never --disable_extra_rules: it silently drops Gat.c, NW.*, pSD.*, Cnt.f and the end caps."""
+The kit's switch that disables its extra rules is never passed: it silently drops Gat.c, NW.*, pSD.*,
+Cnt.f and the end caps."""
 import time
 import xml.etree.ElementTree as ET
 from collections import Counter
