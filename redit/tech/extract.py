@@ -113,6 +113,8 @@ def build_table():
         if "text" not in entry and name in deck_rules:
             entry["text"] = deck_rules[name]["text"]
         # Mn/Vn stand for every metal/via level; the decks describe them as M2/V2.
+        if "text" not in entry and name in texts:
+            entry["text"] = texts[name]
         entry["unit"] = "um2" if "area" in entry.get("text", "").lower() else "um"
         rules[name] = entry
     grid = json.loads(kit.kit_file(TECH_JSON).read_text())["drc_rules"]["grid"]

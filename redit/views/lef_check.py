@@ -1,6 +1,5 @@
 """Check a LEF against the layout: every PIN port lies on the drawn Metal1 of its
 net and covers that net's pin shapes; SIZE equals the boundary."""
-import re
 from pathlib import Path
 
 from redit.views.lef import read_cell

@@ -16,7 +16,7 @@ import math
 from redit.catalog import cell as cell_spec
 from redit.layout.draw import Drawing
 from redit.layout.frame import row_frame
-from redit.layout.primitives import contacts_in, diffusion_contacts, gate, poly_contact
+from redit.layout.primitives import diffusion_contacts, gate, poly_contact
 from redit.template import sg13g2_template
 
 NAME = "redit_mux2_1"
