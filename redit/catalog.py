@@ -29,6 +29,11 @@ CELLS = {
     "redit_nor2_1": _gate("redit_nor2_1", ("A", "B"), "Y", "!(A|B)"),
     "redit_or2_1": _gate("redit_or2_1", ("A", "B"), "X", "A|B"),
     "redit_xor2_1": _gate("redit_xor2_1", ("A", "B"), "X", "A^B"),
+    "redit_inv_2": _gate("redit_inv_2", ("A",), "Y", "!A"),
+    "redit_buf_1": _gate("redit_buf_1", ("A",), "X", "A"),
+    "redit_buf_2": _gate("redit_buf_2", ("A",), "X", "A"),
+    "redit_and2_1": _gate("redit_and2_1", ("A", "B"), "X", "A&B"),
+    "redit_xnor2_1": _gate("redit_xnor2_1", ("A", "B"), "Y", "!(A^B)"),
     "redit_mux2_1": CellSpec(
         name="redit_mux2_1",
         inputs=("A0", "A1", "S"),

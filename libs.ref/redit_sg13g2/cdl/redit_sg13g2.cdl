@@ -76,3 +76,56 @@ MP2A pu A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP2B pu B VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP2N X n pu VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 .ENDS redit_xor2_1
+
+* redit_inv_2: Y = !A, twice the drive of inv_1; ng=2 lets the compiler fold each device
+.SUBCKT redit_inv_2 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN Y A VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=2
+MP Y A VDD VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=2
+.ENDS redit_inv_2
+
+* redit_buf_1: X = A; a small input inverter keeps the input capacitance low
+.SUBCKT redit_buf_1 A X VDD VSS
+*.PININFO A:I X:O VDD:B VSS:B
+MNI n A VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPI n A VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNX X n VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MPX X n VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS redit_buf_1
+
+* redit_buf_2: X = A; output stage of inv_2 size, input stage sized for its load
+.SUBCKT redit_buf_2 A X VDD VSS
+*.PININFO A:I X:O VDD:B VSS:B
+MNI n A VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MPI n A VDD VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+MNX X n VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=2
+MPX X n VDD VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=2
+.ENDS redit_buf_2
+
+* redit_and2_1: X = A & B, a NAND2 into an inverter; NMOS stack VSS-[B]-mid-[A]-n
+.SUBCKT redit_and2_1 A B X VDD VSS
+*.PININFO A:I B:I X:O VDD:B VSS:B
+MNA n A mid VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MNB mid B VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MPA n A VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MPB n B VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNX X n VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MPX X n VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS redit_and2_1
+
+* redit_xnor2_1: Y = !(A ^ B); n = !(A & B), then Y = !((A | B) & n)
+.SUBCKT redit_xnor2_1 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+* NAND2
+MN1A n A nm VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MN1B nm B VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MP1A n A VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MP1B n B VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+* OAI21: pull-down (A parallel B) series n, pull-up (A series B) parallel n
+MN2A pd A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN2B pd B VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN2N Y n pd VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP2A pu A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP2B Y B pu VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP2N Y n VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS redit_xnor2_1
