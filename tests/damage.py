@@ -200,8 +200,15 @@ class Connectivity:
                     self._union(joined[0], node)
 
     def _holding(self, layer, rect):
-        centre = ((rect[0] + rect[2]) / 2000, (rect[1] + rect[3]) / 2000)
-        return [(layer, i) for i, p in enumerate(self.shapes[layer]) if p.contain(centre)]
+        """Shapes of `layer` that overlap `rect` (a cut joins whatever covers any part of it)."""
+        box = gdstk.rectangle((rect[0] / 1000, rect[1] / 1000), (rect[2] / 1000, rect[3] / 1000))
+        found = []
+        for i, p in enumerate(self.shapes[layer]):
+            (x0, y0), (x1, y1) = p.bounding_box()
+            if x0 * 1000 < rect[2] and rect[0] < x1 * 1000 and y0 * 1000 < rect[3] and rect[1] < y1 * 1000 \
+                    and any(q.area() > 1e-9 for q in gdstk.boolean(box, p, "and")):
+                found.append((layer, i))
+        return found
 
     def _find(self, node):
         while self.parent[node] != node:
@@ -219,7 +226,7 @@ class Connectivity:
     def net_of(self, layer, rect) -> frozenset:
         """The net holding `rect`'s centre on `layer`, as the set of its Cont."""
         net = self._net(layer, rect)
-        return frozenset(k for k in self.conts if net is not None and self._net("Metal1", k) == net)
+        return frozenset(k for k in self.conts if net is not None and self._cont_net(k) == net)
 
     def conts_on(self, layer, rect) -> list:
         """The Cont standing on the one merged `layer` shape that holds `rect`'s centre."""
@@ -230,8 +237,16 @@ class Connectivity:
         """Every net that holds a Cont, each as the frozenset of its Cont."""
         by_net = {}
         for k in self.conts:
-            by_net.setdefault(self._net("Metal1", k), set()).add(k)
+            by_net.setdefault(self._cont_net(k), set()).add(k)
         return {frozenset(v) for v in by_net.values()}
+
+    def _cont_net(self, cont):
+        """A Cont's net through whatever it lands on or is covered by (Metal1 may be gone)."""
+        for layer in CUTS["Cont"]:
+            found = self._holding(layer, cont)
+            if found:
+                return self._find(found[0])
+        return None
 
 
 def connectivity(gds, cell) -> Connectivity:

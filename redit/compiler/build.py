@@ -6,7 +6,7 @@ from redit.compiler import CompileError
 from redit.compiler.devices import transistors
 from redit.compiler.grid import METAL2, grid_for
 from redit.compiler.place import placements, widened
-from redit.compiler.route import Router, grow, grow_access, reachable_nodes
+from redit.compiler.route import COST, Router, grow, grow_access, reachable_nodes
 from redit.layout.draw import Drawing
 from redit.layout.frame import row_frame
 from redit.layout.primitives import contacts_in, poly_contact
@@ -15,11 +15,21 @@ from redit.template import sg13g2_template
 SUPPLIES = ("VDD", "VSS")
 WIDENED = 4              # best placements of one width tried again with one more gate pitch
 SPACERS = 2              # gate pitches the compiler may add for room to wire
+OUTPUT_ACCESS = 2        # via-reachable nodes the router keeps on each output pin
+AREA_RETRIES = 3         # routes of one placement that keep more room around a net short of M1.d
 # Metal2 steps of this cell that take a pin node's via room away when within one column:
 # Metal2 up the column always; the Via1 onto Mn beside a node at A or on the NMOS strap,
 # onto Mp beside the PMOS strap (those Via1 pads reach within M2 space of the via's Metal2)
 ACCESS_KEEP_OUT = {"A": {("Mn", "Mp"), ("Mn", "ns")}, "B": {("Mn", "Mp")},
                    "ns": {("Mn", "Mp"), ("Mn", "ns")}, "ps": {("Mn", "Mp"), ("Mp", "ps")}}
+
+
+class AreaShort(CompileError):
+    """A net whose Metal1 stays under M1.d: routing again with room kept for it may help."""
+
+    def __init__(self, net, message):
+        super().__init__(message)
+        self.net = net
 
 
 class Cell:
@@ -39,15 +49,30 @@ class Cell:
         for self.placement in self._candidates(hint):
             self.tried += 1
             self.slots = self.placement.slots
-            try:
-                self.routes = self.route_with_access()
-                self.finish()
+            if self._route_and_finish(failures):
                 break
-            except CompileError as error:
-                failures.append(str(error))
         else:
             raise CompileError(f"{self.name}: no placement of {self.tried} could be wired; the best one: "
                                f"{failures[0] if failures else 'none'}")
+
+    def _route_and_finish(self, failures) -> bool:
+        """Route and draw this placement; when a net's Metal1 stays under M1.d, route again
+        with the channel nodes it had priced up for it, so it moves (a few times)."""
+        avoid = {}
+        for _ in range(AREA_RETRIES + 1):
+            try:
+                self.routes = self.route_with_access(avoid)
+                self.finish()
+                return True
+            except AreaShort as short:
+                failures.append(str(short))
+                for node in self.routes.nodes.get(short.net, ()):
+                    if node[1] in ("A", "B"):
+                        avoid[(short.net, node)] = avoid.get((short.net, node), 0.0) + COST["cramped"]
+            except CompileError as error:
+                failures.append(str(error))
+                return False
+        return False
 
     def finish(self):
         """Draw the routed placement, grow small pins, meet every Metal1 area, add the pins."""
@@ -63,33 +88,55 @@ class Cell:
         for net in sorted(n for n in self.metal if n not in SUPPLIES and _union_area(self.metal[n]) < need):
             if not self._area_pad(net, need) and not grow(
                     self.router, self.routes, net, lambda n: self._area_after_redraw(n), need):
-                raise CompileError(f"{self.name}: Metal1 of {net} stays under M1.d {need} nm2: no room to grow")
+                raise AreaShort(net, f"{self.name}: Metal1 of {net} stays under M1.d {need} nm2: no room to grow")
         self.check_areas()
         for net in self.ports:
             self._access_pads(net)
         self.draw_pins()
 
     def _area_pad(self, net, need) -> bool:
-        """A bigger pad at one channel node of `net` (a pin on one gate alone is one Cont's
-        pad, under M1.d): the smallest of a few sizes that keeps M1.b from other nets and room
-        for a via on other pins' channel wires."""
+        """A pad at one channel node of `net` (a pin on one gate alone is one Cont's pad,
+        under M1.d), reaching away from the node's straps, as wide as the Metal1 of other nets
+        leaves room for (M1.b, plus via room on other pins' channel wires): the shortest that
+        meets M1.d alone."""
         g, r = self.g, self.rules
         landing = r["V1.a"] // 2 + r["V1.c"]
-        sizes = sorted(((w, up) for w in range(landing, 2 * g.pitch, 5) for up in range(landing, g.y["B"] - g.y["A"], 5)
-                        if (2 * w) * (landing + up) >= need), key=lambda s: ((2 * s[0]) * (landing + s[1]), s))
-        for k, level in sorted(self.routes.nodes.get(net, ())):
+        for node in sorted(self.routes.nodes.get(net, ())):
+            k, level = node
             if level not in ("A", "B"):
                 continue
-            x, y = g.x(k), g.y[level]
-            for w, up in sizes:
+            x, y = self.node_x(node), g.y[level]
+            for up in range(g.half, g.y["P2"] - g.y["A"], 5):
                 y0, y1 = (y - landing, y + up) if level == "A" else (y - up, y + landing)
-                rect = (x - w, y0, x + w, y1)
-                if rect[0] < self.t.metal1_edge or rect[2] > self.width - self.t.metal1_edge:
+                room = self._row_room(net, x, y0, y1, pin_room=landing - g.half)
+                width = -(-need // (y1 - y0) // 5) * 5
+                if room is None or room[1] - room[0] < max(width, 2 * g.half):
                     continue
-                if self._clear(net, rect, pin_room=landing - g.half):
+                x0 = min(max(room[0], x - width // 2), room[1] - width)
+                rect = (x0, y0, x0 + width, y1)
+                if rect[0] <= x - g.half and rect[2] >= x + g.half and self._clear(net, rect, pin_room=landing - g.half):
                     self.m1(net, *rect)
                     return _union_area(self.metal[net]) >= need
         return False
+
+    def _row_room(self, net, x, y0, y1, pin_room: int):
+        """(left, right) free for `net`'s Metal1 between y0 and y1 around x, or None when
+        another net's Metal1 covers x there."""
+        left, right = self.t.metal1_edge, self.width - self.t.metal1_edge
+        for other, rects in self.metal.items():
+            if other == net:
+                continue
+            space = self.g.space + (pin_room if other in self.ports else 0)
+            for r in rects:
+                if r[1] >= y1 + space or r[3] <= y0 - space:
+                    continue
+                if r[2] <= x:
+                    left = max(left, r[2] + space)
+                elif r[0] >= x:
+                    right = min(right, r[0] - space)
+                else:
+                    return None
+        return left, right
 
     def _access_pads(self, net):
         """A pad as the kit's pins have (0.33 um wide, a via landing tall) at every node of pin
@@ -130,15 +177,18 @@ class Cell:
             yield from level
 
     # ------------------------------------------------------------ pin access
-    def route_with_access(self):
+    def route_with_access(self, avoid=None):
         """Route so that every pin keeps a node a block router's Via1 can reach."""
-        self.router = Router(self.placement, set(SUPPLIES), self._rigid(), self.name, self.ports, ACCESS_KEEP_OUT)
+        # an output's strap is its pin: two of its nodes keep via room while routing (an input
+        # gets its second beside its gate contact afterwards, grow_access)
+        wanted = {pin: OUTPUT_ACCESS if pin in self.outputs else 1 for pin in self.ports}
+        self.router = Router(self.placement, set(SUPPLIES), self._rigid(), self.name, wanted, ACCESS_KEEP_OUT, avoid)
         return self.router.run()
 
     def access_nodes(self, routes, net, extra=None):
         """Nodes of `net` (and `extra`) where a Via1 up to Metal2 fits."""
         nodes = set(routes.nodes.get(net, ())) | ({extra} if extra else set())
-        return reachable_nodes(routes.edges.values(), nodes, ACCESS_KEEP_OUT)
+        return reachable_nodes(routes.edges.values(), nodes - set(routes.shifted), ACCESS_KEEP_OUT)
 
     # ------------------------------------------------------------ band geometry
     def device_at(self, j, band):
@@ -250,6 +300,7 @@ class Cell:
                     else:
                         top = hi - r["Cnt.c"] + g.cap
                     level = "ps"
+                bottom, top = self._clear_moved_pad(net, k, band, bottom, top)
                 c_lo = max(bottom + g.cap, lo + r["Cnt.c"])
                 c_hi = min(top - g.cap, hi - r["Cnt.c"])
                 try:
@@ -260,28 +311,54 @@ class Cell:
                 y0, y1 = self.strap[(k, level)]
                 self.m1(net, x - half, y0, x + half, y1)
 
+    def _clear_moved_pad(self, net, k, band, bottom, top):
+        """A strap of another net in the column a gate contact moved toward ends M1.b short of
+        the contact's pad (its end caps reach toward the straps)."""
+        g, reach = self.g, self.rules["Cnt.a"] // 2 + self.rules["M1.c1"]
+        level = "A" if band == "n" else "B"
+        for side in (-1, 1):
+            node = (k - side, level)
+            if self.routes.shifted.get(node) == side and self.routes.owner.get(node) != net:
+                if band == "n":
+                    top = min(top, g.y["A"] - reach - g.space)
+                else:
+                    bottom = max(bottom, g.y["B"] + reach + g.space)
+        return bottom, top
+
+    def node_x(self, node) -> int:
+        return self.g.x(node[0]) + self.routes.shifted.get(node, 0) * self.g.shift
+
     def draw_gates(self):
         r, g = self.rules, self.g
-        half_l = r["Gat.a"] // 2
-        for k, slot in enumerate(self.slots):
-            if slot.kind != "gate":
-                continue
-            x = g.x(k)
-            n, p = slot.device["n"], slot.device["p"]
-            where = self.routes.gate_contacts.get(k)
-            if where is None:
-                raise CompileError(f"{self.name}: gate {slot.gate_net} at slot {k} got no contact")
-            column, level = where
-            y, xc = g.y[level], g.x(column)
-            pad = r["Cnt.a"] // 2 + r["Cnt.d"]
-            low = self.band("n", n.width)[0] - r["Gat.c"] if n else min(self.g.p_bottom - r["Gat.c"], y - pad)
-            high = self.band("p", p.width)[1] + r["Gat.c"] if p else max(self.g.n_top + r["Gat.c"], y + pad)
-            self.d.rect("GatPoly", x - half_l, low, x + half_l, high)
-            if column != k:      # the contact sits over the diffusion column beside: a stub across
+        half_l, pad = r["Gat.a"] // 2, r["Cnt.a"] // 2 + r["Cnt.d"]
+        for run in self.routes.runs:
+            net = self.slots[run[0]].gate_net
+            owner = [k for k in run if k in self.routes.gate_contacts]
+            if not owner:
+                raise CompileError(f"{self.name}: gate {net} at slot {run[0]} got no contact")
+            column, level = where = self.routes.gate_contacts[owner[0]]
+            y, xc = g.y[level], self.node_x(where)
+            for k in run:
+                n, p = self.slots[k].device["n"], self.slots[k].device["p"]
+                low = self.band("n", n.width)[0] - r["Gat.c"] if n else min(self.g.p_bottom - r["Gat.c"], y - pad)
+                high = self.band("p", p.width)[1] + r["Gat.c"] if p else max(self.g.n_top + r["Gat.c"], y + pad)
+                self.d.rect("GatPoly", g.x(k) - half_l, low, g.x(k) + half_l, high)
+            for a, b in zip(run, run[1:]):     # the bar joining a run across the diffusion between
+                self.d.rect("GatPoly", g.x(a) - half_l, y - half_l, g.x(b) + half_l, y + half_l)
+            x = g.x(owner[0])
+            if column != owner[0]:      # the contact sits over the diffusion column beside: a stub across
                 self.d.rect("GatPoly", min(xc - pad, x - half_l), y - pad, max(xc + pad, x + half_l), y + pad)
             cont, _ = poly_contact(self.d, xc, y)
-            self.d.mark(f"gate_cont:{slot.gate_net}:{k}", "Cont", cont)
-            self.m1(slot.gate_net, cont[0] - g.cap, y - g.half, cont[2] + g.cap, y + g.half)
+            self.d.mark(f"gate_cont:{net}:{owner[0]}", "Cont", cont)
+            if where in self.routes.shifted:     # one Cont wide, end caps up and down,
+                side = self.routes.shifted[where]  # reaching over the net's column it moved toward
+                x0, x1 = cont[0] - r["M1.c"], cont[2] + r["M1.c"]
+                if self.routes.owner.get((column + side, level)) == net:
+                    far = g.x(column + side)
+                    x0, x1 = min(x0, far - g.half), max(x1, far + g.half)
+                self.m1(net, x0, cont[1] - g.cap, x1, cont[3] + g.cap)
+            else:
+                self.m1(net, cont[0] - g.cap, y - g.half, cont[2] + g.cap, y + g.half)
 
     def node_span(self, node):
         """(y0, y1) of Metal1 at a node: a track wire, a strap, or a band pass-through."""
@@ -328,7 +405,7 @@ class Cell:
                     continue
                 if la == lb:         # horizontal on a track
                     y0, y1 = self.node_span(a)
-                    rect = self.m1(net, g.x(ka) - g.half, y0, g.x(kb) + g.half, y1)
+                    rect = self.m1(net, self.node_x(a) - g.half, y0, self.node_x(b) + g.half, y1)
                 else:
                     spans = self.node_span(a) + self.node_span(b)
                     rect = self.m1(net, g.x(ka) - g.half, min(spans), g.x(ka) + g.half, max(spans))
@@ -336,7 +413,7 @@ class Cell:
             for node in sorted(self.routes.nodes[net]):
                 if node[1] in ("A", "B", "N", "P", "P2"):
                     y0, y1 = self.node_span(node)
-                    self.m1(net, g.x(node[0]) - g.half, y0, g.x(node[0]) + g.half, y1)
+                    self.m1(net, self.node_x(node) - g.half, y0, self.node_x(node) + g.half, y1)
 
     def draw_pins(self):
         for net in self.ports:
@@ -350,8 +427,7 @@ class Cell:
     def _label_point(self, net):
         nodes = sorted(n for n in self.routes.nodes.get(net, ()) if n[1] in ("A", "B"))
         if nodes:
-            k, level = nodes[0]
-            return self.g.x(k), self.g.y[level]
+            return self.node_x(nodes[0]), self.g.y[nodes[0][1]]
         x0, y0, x1, y1 = self.metal[net][0]
         return (x0 + x1) // 2, (y0 + y1) // 2
 
@@ -385,13 +461,12 @@ class Cell:
         """`rect` keeps M1.b from every other net's Metal1, and `pin_room` more from other
         pins' channel wires (where a block router's via widens them)."""
         for other, rects in self.metal.items():
-            if other == net:
-                continue
-            space = self.g.space + (pin_room if other in self.ports else 0)
+            # the net's own Metal1 it does not touch counts too: a notch under M1.b is an error
+            space = self.g.space + (pin_room if other in self.ports and other != net else 0)
             for r in rects:
                 dx = max(r[0] - rect[2], rect[0] - r[2], 0)
                 dy = max(r[1] - rect[3], rect[1] - r[3], 0)
-                if dx * dx + dy * dy < space * space:
+                if (other != net or dx or dy) and dx * dx + dy * dy < space * space:
                     return False
         return True
 

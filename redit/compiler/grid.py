@@ -28,6 +28,7 @@ class Grid:
     p_strap_bottom: int
     p_strap_high: int  # highest PMOS strap bottom when another net uses P2 beside it
     p_strap_top_low: int  # PMOS strap top when another net uses P beside it
+    shift: int         # a gate contact moved this far keeps M1.b from a wire in the next column
 
     def x(self, slot: int) -> int:
         return self.x0 + slot * self.pitch
@@ -59,7 +60,14 @@ def grid_for(rules, template, n_width: int, p_width: int, cell: str) -> Grid:
     # Metal2 tracks sit where a Via1 fits on any strap, however the straps are shortened
     y["Mn"] = (n_low + n_high) // 2 // 5 * 5
     y["Mp"] = (p_low + p_high) // 2 // 5 * 5
-    return Grid(x0=x0, pitch=pitch, y=y, n_top=n_top, p_bottom=p_bottom, half=half, space=space, cap=cap,
+    # The moved contact's pad is one Cont wide (M1.c 0 at its sides, end caps up and down);
+    # its GatPoly pad must keep Gat.b from the next gate on the side it moves to.
+    shift = cont // 2 + rules["M1.c"] + space + half - pitch
+    poly_room = 2 * pitch - rules["Gat.a"] // 2 - rules["Gat.b"] - cont // 2 - rules["Cnt.d"]
+    if shift > poly_room:
+        raise CompileError(f"{cell}: a gate contact must move {shift} nm to clear the next column's "
+                           f"Metal1, but its GatPoly pad may move only {poly_room} nm")
+    return Grid(x0=x0, pitch=pitch, shift=shift, y=y, n_top=n_top, p_bottom=p_bottom, half=half, space=space, cap=cap,
                 n_strap_top=y_a - landing - space, n_strap_low=rail + half + space,
                 p_strap_bottom=y_b + landing + space, p_strap_high=y_p2 + half + space,
                 p_strap_top_low=y["P"] - half - space)

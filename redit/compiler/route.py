@@ -3,7 +3,11 @@
 Vertical Metal1 runs at the columns, horizontal Metal1 on the tracks (N, A, B, P2, P). A
 node belongs to at most one net, and a net may not take a node whose neighbour in the next
 column at the same level belongs to another net: columns are 255 nm apart, closer than two
-Metal1 wires may run side by side. Nets are routed one at a time (shortest paths from the
+Metal1 wires may run side by side. One exception makes gate contacts fit beside a wire
+crossing the channel, as the kit's cells do: a net's dead end on its own gate at A or B may
+sit beside another net when nothing foreign lies on its far side; the drawing then moves the
+contact toward that side (Grid.shift). Gates of one net two slots apart are joined by a
+GatPoly bar across the channel and need one contact between them. Nets are routed one at a time (shortest paths from the
 growing tree to the nearest unreached terminal), all of them again each round, sharing of
 nodes priced ever higher (negotiated congestion, PathFinder) until no two nets touch, a fixed
 number of rounds. A net that cannot fit stops the build, naming the cell, the nets and the
@@ -15,11 +19,12 @@ from redit.compiler import CompileError
 from redit.compiler.grid import LEVELS, METAL2, TRACKS
 
 ROUNDS = 80              # negotiation rounds before the nets are declared not to fit
-STALL = 10                # rounds without fewer shared nodes before giving up early
+STALL = 40                # rounds without fewer shared nodes before giving up early
 # Metal2 costs several Metal1 steps: it is used only where Metal1 runs out
 COST = {"horizontal": {"A": 1.0, "B": 1.0, "N": 1.3, "P2": 1.3, "P": 1.3, "Mn": 3.0, "Mp": 3.0},
         "vertical": 0.4, "via": 3.0, "metal2_vertical": 3.0,
-        "foreign_gate": 2.0}   # taking a channel node over another net's gate
+        "foreign_gate": 2.0,   # taking a channel node over another net's gate
+        "cramped": 3.0}        # a node where the net's Metal1 fell short of M1.d last time
 # steps between levels in a diffusion or gap column besides the Metal1 ones
 METAL2_STEPS = (("ns", "Mn", "via"), ("Mn", "Mp", "metal2_vertical"), ("ps", "Mp", "via"))
 
@@ -29,7 +34,9 @@ class Routes:
     nodes: dict = field(default_factory=dict)    # net -> set of (slot, level)
     edges: dict = field(default_factory=dict)    # net -> set of ((slot, level), (slot, level))
     owner: dict = field(default_factory=dict)    # (slot, level) -> net
-    gate_contacts: dict = field(default_factory=dict)   # gate slot -> level (A or B)
+    gate_contacts: dict = field(default_factory=dict)   # gate slot -> (column, level A or B)
+    shifted: dict = field(default_factory=dict)   # (slot, level) -> side its contact moves to (-1/+1)
+    runs: list = field(default_factory=list)      # gate slots joined by GatPoly, each one contact
 
 
 def _vertical_pairs(kind):
@@ -41,15 +48,33 @@ def _vertical_pairs(kind):
 
 
 class Router:
-    def __init__(self, placement, supplies, rigid, cell, pins=(), keep_out=None):
+    def __init__(self, placement, supplies, rigid, cell, pins=(), keep_out=None, avoid=None):
         self.placement, self.supplies, self.cell = placement, supplies, cell
         self.slots = placement.slots
         self.rigid = rigid               # {(slot, level): net} nodes a strap cannot give up
         # pins must keep a node a block router's Via1 can reach: no Metal2 step of keep_out[level]
         # within a column of it; Metal2 steps near a pin that lacks one grow dearer each round
-        self.pins, self.keep_out = tuple(pins), keep_out or {}
+        # pin -> nodes a block router's Via1 must be able to reach (a pin name alone: one)
+        self.pins = dict(pins) if isinstance(pins, dict) else {pin: 1 for pin in pins}
+        self.keep_out = keep_out or {}
         self.metal2_penalty = {}         # (column, (level, level)) -> extra cost
+        # (net, node) pairs priced up from the start: where a net's Metal1 fell short of M1.d
+        self.avoid = avoid or {}
+        self.runs = self._gate_runs()
+        self.run_of = {k: n for n, run in enumerate(self.runs) for k in run}
         self.terminals = self._terminals()
+
+    def _gate_runs(self) -> list:
+        """Gate slots of one net two apart (one diffusion column between): one poly run."""
+        runs = []
+        for k, slot in enumerate(self.slots):
+            if slot.kind != "gate":
+                continue
+            if runs and runs[-1][-1] == k - 2 and self.slots[k - 2].gate_net == slot.gate_net:
+                runs[-1].append(k)
+            else:
+                runs.append([k])
+        return runs
 
     def _terminals(self) -> dict:
         found = {}
@@ -59,12 +84,12 @@ class Router:
                     net = slot.net[band]
                     if net is not None and slot.contacted[band]:
                         found.setdefault(net, []).append({(k, level)})
-            elif slot.kind == "gate":
-                net = slot.gate_net
-                if net in self.supplies:
-                    raise CompileError(f"{self.cell}: gate tied to supply {net} in slot {k}; "
-                                       f"tie cells are not compiled yet")
-                found.setdefault(net, []).append({(c, level) for c in self.contact_columns(k) for level in "AB"})
+            elif slot.kind == "gate" and slot.gate_net in self.supplies:
+                raise CompileError(f"{self.cell}: gate tied to supply {slot.gate_net} in slot {k}; "
+                                   f"tie cells are not compiled yet")
+        for run in self.runs:
+            found.setdefault(self.slots[run[0]].gate_net, []).append(
+                {(c, level) for k in run for c in self.contact_columns(k) for level in "AB"})
         return found
 
     def contact_columns(self, k):
@@ -117,14 +142,59 @@ class Router:
     def extra(self, net, node) -> float:
         k, level = node
         slot = self.slots[k]
+        cost = self.avoid.get((net, node), 0.0)
         if slot.kind == "gate" and level in ("A", "B") and slot.gate_net != net:
-            return COST["foreign_gate"]
-        return 0.0
+            cost += COST["foreign_gate"]
+        return cost
 
     def crowd(self, usage, net, node) -> int:
-        """Other nets on this node or beside it at the same level (soft conflicts)."""
+        """Other nets on this node or too close beside it at the same level (soft conflicts)."""
         k, level = node
-        return sum(len(usage.get((j, level), set()) - {net}) for j in (k - 1, k, k + 1))
+        count = len(usage.get(node, set()) - {net})
+        for j in (k - 1, k + 1):
+            for other in usage.get((j, level), set()) - {net}:
+                if not (self.can_shift(usage, node, net, j) or self.can_shift(usage, (j, level), other, k)):
+                    count += 1
+        return count
+
+    def can_shift(self, usage, node, net, away) -> bool:
+        """Whether `net` at `node` is a dead end on its own gate whose contact can move away
+        from column `away`: the far column holds nothing foreign at this level (nor on P2 above
+        a B contact, whose pad reaches up to it) and the net uses no other level here."""
+        k, level = node
+        if level not in ("A", "B") or self.slots[k].kind != "gate" or self.slots[k].gate_net != net:
+            return False
+        far = 2 * k - away
+        if not 0 <= far < len(self.slots) or usage.get((far, level), set()) - {net}:
+            return False
+        others = [(k, other) for other in ("A", "B", "P2") if other != level]
+        if any(net in usage.get(n, ()) for n in others):
+            return False
+        # the moved GatPoly pad comes within Gat.b of a pad on the next gate that way: that
+        # gate's run must have its contact elsewhere
+        beyond = far + (far - k)
+        if 0 <= beyond < len(self.slots) and self.slots[beyond].kind == "gate" and self.run_of[beyond] != self.run_of[k]:
+            other_net = self.slots[beyond].gate_net
+            places = [n for n in self.run_candidates(beyond) if other_net in usage.get(n, ())]
+            if places and all(column == beyond for column, _ in places):
+                return False
+        return level == "A" or not (usage.get((k, "P2")) or usage.get((far, "P2"), set()) - {net})
+
+    def run_candidates(self, k) -> list:
+        """Nodes where the contact of gate k's run may sit, in the order they are preferred."""
+        return [(column, level) for j in self.runs[self.run_of[k]] for column in self.contact_columns(j)
+                for level in ("A", "B")]
+
+    def shifts(self, usage) -> dict:
+        """(slot, level) -> side its contact moves to, for every node routed beside a foreign one."""
+        found = {}
+        for node, nets in usage.items():
+            k, level = node
+            for net in nets:
+                for j in (k - 1, k + 1):
+                    if usage.get((j, level), set()) - {net} and self.can_shift(usage, node, net, j):
+                        found[node] = k - j
+        return found
 
     def path(self, fixed, usage, history, pressure, net, sources, targets):
         """Cheapest path from the tree to any target: hard rules obeyed, sharing priced."""
@@ -157,7 +227,7 @@ class Router:
         groups = list(self.terminals[net])
         first = min(groups, key=lambda g: sorted(g))
         start = sorted((n for n in first if self.legal(fixed, net, n)),
-                       key=lambda n: (self.extra(net, n) + pressure * self.crowd(usage, net, n), n))
+                       key=lambda n: (self.extra(net, n) + history.get(n, 0.0) + pressure * self.crowd(usage, net, n), n))
         if not start:
             return None, f"terminal {sorted(first)} is blocked"
         tree_nodes, tree_edges = {start[0]}, set()
@@ -194,8 +264,11 @@ class Router:
                     usage.setdefault(node, set()).add(net)
             shared = {node for node, users in usage.items() for net in users
                       if self.crowd(usage, net, node)}
-            unreachable = [] if shared else self.pins_without_access(found)
+            shifted = self.shifts(usage)
+            unreachable = [] if shared else self.pins_without_access(found, shifted, usage)
             for pin in unreachable:
+                for node in set(found[pin][0]) & set(shifted):   # its moved contact leaves no via room
+                    history[node] = history.get(node, 0.0) + 1.0
                 for k, level in found[pin][0]:
                     for j in (k - 1, k, k + 1):
                         for step in self.keep_out.get(level, ()):
@@ -207,6 +280,7 @@ class Router:
                 owner = dict(fixed)
                 owner.update({node: net for net, (nodes, _) in found.items() for node in nodes})
                 routes.owner = owner
+                routes.shifted, routes.runs = shifted, self.runs
                 routes.gate_contacts = self._gate_contacts(routes)
                 return routes
             for node in shared:
@@ -223,26 +297,40 @@ class Router:
         raise CompileError(f"{self.cell}: nets {sorted(usage.get(worst, ()))} still share column {worst[0]} "
                            f"level {worst[1]} after negotiating: they do not fit")
 
-    def pins_without_access(self, found) -> list:
-        """Pins none of whose nodes has room for a via (see reachable_nodes)."""
+    def pins_without_access(self, found, shifted, usage) -> list:
+        """Pins none of whose nodes has room for a via (see reachable_nodes). A moved contact
+        has none (a via's landing would reach the wire beside it), but the free node on its
+        far side, which grow_access takes after routing, counts."""
         edges = [edges for _, edges in found.values()]
-        return [pin for pin in self.pins
-                if not reachable_nodes(edges, found.get(pin, ((), ()))[0], self.keep_out)]
+        missing = []
+        for pin in self.pins:
+            nodes = set(found.get(pin, ((), ()))[0])
+            nodes = (nodes - set(shifted)) | {
+                (k + side, level) for (k, level), side in shifted.items() if (k, level) in nodes
+                and not usage.get((k + side, level)) and not usage.get((k + 2 * side, level), set()) - {pin}}
+            if len(reachable_nodes(edges, nodes, self.keep_out)) < self.pins[pin]:
+                missing.append(pin)
+        return missing
 
     def _span(self, net):
         columns = [k for g in self.terminals[net] for k, _ in g]
         return max(columns) - min(columns)
 
     def _gate_contacts(self, routes):
-        """Gate slot -> (column, level) of its contact: the first candidate its net took."""
+        """Gate slot -> (column, level) of the one contact of its run: a dead end routed
+        beside another net (it exists only to be the contact) first, else the first candidate
+        the net took."""
+        # no pad on the gate a moved pad moved toward (Gat.b); can_shift left another place
+        crowded = {k + 2 * side for (k, _), side in routes.shifted.items()}
         found = {}
-        for k, slot in enumerate(self.slots):
-            if slot.kind == "gate":
-                nodes = routes.nodes.get(slot.gate_net, set())
-                for column in self.contact_columns(k):
-                    for level in ("A", "B"):
-                        if (column, level) in nodes and k not in found:
-                            found[k] = (column, level)
+        for run in self.runs:
+            nodes = routes.nodes.get(self.slots[run[0]].gate_net, set())
+            candidates = [(k, (column, level)) for k in run for column in self.contact_columns(k)
+                          for level in ("A", "B") if (column, level) in nodes]
+            if candidates:
+                k, where = min(candidates, key=lambda c: (c[1] not in routes.shifted, c[1][0] in crowded,
+                                                         candidates.index(c)))
+                found[k] = where
         return found
 
 
@@ -261,7 +349,8 @@ def reachable_nodes(edge_sets, nodes, keep_out) -> list:
 def _free_channel_steps(router, routes, net) -> list:
     """(node of net, free channel node beside it) pairs `net` could still take."""
     return [(node, nxt) for node in sorted(routes.nodes[net]) for nxt, _ in router.neighbours(node)
-            if nxt[1] in ("A", "B") and nxt not in routes.nodes[net] and router.legal(routes.owner, net, nxt)]
+            if nxt[1] in ("A", "B") and nxt not in routes.nodes[net] and router.legal(routes.owner, net, nxt)
+            and not (node in routes.shifted and nxt[0] == node[0])]     # a moved contact stays a dead end
 
 
 def _take(routes, net, a, b):
