@@ -4,12 +4,35 @@ Every cell is compiled from its hand-written schematic (`cdl/redit_sg13g2.cdl`).
 
 | cell | function | size (um) | sites | area (um2) |
 |---|---|---|---|---|
+| [redit_and2_1](#redit_and2_1) | `X = A&B` | 2.88 x 3.78 | 6 | 10.8864 |
+| [redit_buf_1](#redit_buf_1) | `X = A` | 1.92 x 3.78 | 4 | 7.2576 |
+| [redit_buf_2](#redit_buf_2) | `X = A` | 2.4 x 3.78 | 5 | 9.072 |
 | [redit_inv_1](#redit_inv_1) | `Y = !A` | 1.44 x 3.78 | 3 | 5.4432 |
-| [redit_mux2_1](#redit_mux2_1) | `X = (A0&!S)\|(A1&S)` | 4.8 x 3.78 | 10 | 18.144 |
+| [redit_inv_2](#redit_inv_2) | `Y = !A` | 1.92 x 3.78 | 4 | 7.2576 |
+| [redit_mux2_1](#redit_mux2_1) | `X = (A0&!S)\|(A1&S)` | 4.32 x 3.78 | 9 | 16.3296 |
 | [redit_nand2_1](#redit_nand2_1) | `Y = !(A&B)` | 1.92 x 3.78 | 4 | 7.2576 |
 | [redit_nor2_1](#redit_nor2_1) | `Y = !(A\|B)` | 1.92 x 3.78 | 4 | 7.2576 |
 | [redit_or2_1](#redit_or2_1) | `X = A\|B` | 2.88 x 3.78 | 6 | 10.8864 |
+| [redit_xnor2_1](#redit_xnor2_1) | `Y = !(A^B)` | 3.84 x 3.78 | 8 | 14.5152 |
 | [redit_xor2_1](#redit_xor2_1) | `X = A^B` | 3.84 x 3.78 | 8 | 14.5152 |
+
+## redit_and2_1
+
+2.88 x 3.78 um, 10.8864 um2; pins A, B, X, VDD, VSS.
+
+![redit_and2_1](pictures/redit_and2_1.png)
+
+## redit_buf_1
+
+1.92 x 3.78 um, 7.2576 um2; pins A, X, VDD, VSS.
+
+![redit_buf_1](pictures/redit_buf_1.png)
+
+## redit_buf_2
+
+2.4 x 3.78 um, 9.072 um2; pins A, X, VDD, VSS.
+
+![redit_buf_2](pictures/redit_buf_2.png)
 
 ## redit_inv_1
 
@@ -17,9 +40,15 @@ Every cell is compiled from its hand-written schematic (`cdl/redit_sg13g2.cdl`).
 
 ![redit_inv_1](pictures/redit_inv_1.png)
 
+## redit_inv_2
+
+1.92 x 3.78 um, 7.2576 um2; pins A, Y, VDD, VSS.
+
+![redit_inv_2](pictures/redit_inv_2.png)
+
 ## redit_mux2_1
 
-4.8 x 3.78 um, 18.144 um2; pins A0, A1, S, X, VDD, VSS.
+4.32 x 3.78 um, 16.3296 um2; pins A0, A1, S, X, VDD, VSS.
 
 ![redit_mux2_1](pictures/redit_mux2_1.png)
 
@@ -40,6 +69,12 @@ Every cell is compiled from its hand-written schematic (`cdl/redit_sg13g2.cdl`).
 2.88 x 3.78 um, 10.8864 um2; pins A, B, X, VDD, VSS.
 
 ![redit_or2_1](pictures/redit_or2_1.png)
+
+## redit_xnor2_1
+
+3.84 x 3.78 um, 14.5152 um2; pins A, B, Y, VDD, VSS.
+
+![redit_xnor2_1](pictures/redit_xnor2_1.png)
 
 ## redit_xor2_1
 
