@@ -12,6 +12,10 @@ class CellSpec:
     # pins in the order of the hand-written CDL .SUBCKT line
     port_order: tuple = ()
     power: tuple = ("VDD", "VSS")
+    # a flip-flop or latch: its Liberty ff/latch group, keys as Liberty names them
+    # (group "ff": clocked_on, next_state, clear; group "latch": enable, data_in); the
+    # output function then names the state variable IQ
+    sequential: dict = None
 
     @property
     def pins(self):
@@ -41,6 +45,24 @@ CELLS = {
         functions={"X": "(A0&!S)|(A1&S)"},
         port_order=("A0", "A1", "S", "X", "VDD", "VSS"),
     ),
+}
+
+
+def _flop(name, inputs, sequential):
+    return CellSpec(name=name, inputs=inputs, outputs=("Q",), functions={"Q": "IQ"},
+                    port_order=inputs + ("Q", "VDD", "VSS"), sequential=sequential)
+
+
+# Sequential cells, joining CELLS once they pass every gate (issue 8).
+SEQUENTIAL = {
+    "redit_dfq_1": _flop("redit_dfq_1", ("CLK", "D"),
+                         {"group": "ff", "clocked_on": "CLK", "next_state": "D"}),
+    "redit_dfrq_1": _flop("redit_dfrq_1", ("CLK", "D", "RESET_B"),
+                          {"group": "ff", "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}),
+    "redit_dlhq_1": _flop("redit_dlhq_1", ("D", "GATE"),
+                          {"group": "latch", "enable": "GATE", "data_in": "D"}),
+    "redit_sdfq_1": _flop("redit_sdfq_1", ("CLK", "D", "SCD", "SCE"),
+                          {"group": "ff", "clocked_on": "CLK", "next_state": "(D&!SCE)|(SCD&SCE)"}),
 }
 
 

@@ -129,3 +129,130 @@ MP2A pu A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP2B Y B pu VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP2N Y n VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 .ENDS redit_xnor2_1
+
+* ---------------------------------------------------------------- sequential cells
+* Static master-slave flip-flops: every storage node is held by a feedback loop in both clock
+* phases (no dynamic node leaks away at 150 C). The clock is buffered twice inside the cell:
+* cn = !CLK, cp = CLK; each transmission gate and clocked inverter takes one of each.
+
+* redit_dfq_1: Q takes D at the rising edge of CLK
+.SUBCKT redit_dfq_1 CLK D Q VDD VSS
+*.PININFO CLK:I D:I Q:O VDD:B VSS:B
+* clock buffers
+MNC0 cn CLK VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPC0 cn CLK VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNC1 cp cn VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPC1 cp cn VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+* master: D passes to m while CLK is low; mb = !m; held by a clocked inverter while CLK is high
+MNT1 m cn D VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPT1 m cp D VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNM mb m VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPM mb m VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNF1 m cp nf1 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MNF1D nf1 mb VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MPF1 m cn pf1 VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MPF1D pf1 mb VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+* slave: mb passes to s while CLK is high; sb = !s; held by a clocked inverter while CLK is low
+MNT2 s cp mb VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPT2 s cn mb VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNS sb s VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPS sb s VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNF2 s cn nf2 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MNF2D nf2 sb VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MPF2 s cp pf2 VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MPF2D pf2 sb VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+* output Q = !s
+MNQ Q s VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MPQ Q s VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS redit_dfq_1
+
+* redit_dfrq_1: redit_dfq_1 with an active-low asynchronous RESET_B (Q low while it is low).
+* The master's inverter becomes NAND(m, RESET_B) (mb high), the slave's hold a clocked
+* NAND(sb, RESET_B) (s high), so both latches settle to Q = 0 in either clock phase.
+.SUBCKT redit_dfrq_1 CLK D RESET_B Q VDD VSS
+*.PININFO CLK:I D:I RESET_B:I Q:O VDD:B VSS:B
+MNC0 cn CLK VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPC0 cn CLK VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNC1 cp cn VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPC1 cp cn VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNT1 m cn D VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPT1 m cp D VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+* mb = !(m & RESET_B)
+MNM mb m nm VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MNMR nm RESET_B VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPM mb m VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MPMR mb RESET_B VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNF1 m cp nf1 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MNF1D nf1 mb VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MPF1 m cn pf1 VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MPF1D pf1 mb VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MNT2 s cp mb VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPT2 s cn mb VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNS sb s VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPS sb s VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+* slave hold while CLK is low: s = !(sb & RESET_B)
+MNF2 s cn nf2 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MNF2D nf2 sb nf2r VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MNF2R nf2r RESET_B VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MPF2 s cp pf2 VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MPF2D pf2 sb VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MPF2R pf2 RESET_B VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MNQ Q s VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MPQ Q s VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS redit_dfrq_1
+
+* redit_dlhq_1: D latch, Q follows D while GATE is high and holds while it is low
+.SUBCKT redit_dlhq_1 D GATE Q VDD VSS
+*.PININFO D:I GATE:I Q:O VDD:B VSS:B
+MNC0 gn GATE VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPC0 gn GATE VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNC1 gp gn VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPC1 gp gn VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+* D passes to x while GATE is high; xb = !x; held by a clocked inverter while GATE is low
+MNT x gp D VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPT x gn D VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNX xb x VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPX xb x VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNF x gn nf VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MNFD nf xb VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MPF x gp pf VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MPFD pf xb VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+* output Q = !xb
+MNQ Q xb VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MPQ Q xb VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS redit_dlhq_1
+
+* redit_sdfq_1: redit_dfq_1 behind a scan multiplexer: Q takes D at the rising edge of CLK when
+* SCE is low, SCD when SCE is high. Two transmission gates steered by SCE drive dm, one of
+* them always on, so dm is never left floating.
+.SUBCKT redit_sdfq_1 CLK D SCD SCE Q VDD VSS
+*.PININFO CLK:I D:I SCD:I SCE:I Q:O VDD:B VSS:B
+MNE sceb SCE VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MPE sceb SCE VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
+MNSD dm sceb D VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPSD dm SCE D VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNSC dm SCE SCD VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPSC dm sceb SCD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNC0 cn CLK VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPC0 cn CLK VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNC1 cp cn VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPC1 cp cn VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNT1 m cn dm VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPT1 m cp dm VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNM mb m VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPM mb m VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNF1 m cp nf1 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MNF1D nf1 mb VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MPF1 m cn pf1 VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MPF1D pf1 mb VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MNT2 s cp mb VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPT2 s cn mb VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNS sb s VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MPS sb s VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MNF2 s cn nf2 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MNF2D nf2 sb VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MPF2 s cp pf2 VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MPF2D pf2 sb VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MNQ Q s VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MPQ Q s VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS redit_sdfq_1
