@@ -7,8 +7,9 @@ Metal1 wires may run side by side. One exception makes gate contacts fit beside 
 crossing the channel, as the kit's cells do: a net's dead end on its own gate at A or B may
 sit beside another net when nothing foreign lies on its far side; the drawing then moves the
 contact toward that side (Grid.shift). Gates of one net two slots apart are joined by a
-GatPoly bar across the channel and need one contact between them. Nets are routed one at a time (shortest paths from the
-growing tree to the nearest unreached terminal), all of them again each round, sharing of
+GatPoly bar across the channel and need one contact between them. Nets are routed one at a
+time (shortest paths from the growing tree to the nearest unreached terminal), all of them
+again each round, sharing of
 nodes priced ever higher (negotiated congestion, PathFinder) until no two nets touch, a fixed
 number of rounds. A net that cannot fit stops the build, naming the cell, the nets and the
 column."""

@@ -46,6 +46,9 @@ The subcircuit is the hand-written schematic (CDL `M` cards of `sg13_lv_nmos`/`s
 a `*.PININFO` line with the pin directions, VDD and VSS among the ports). Devices that share a
 gate net share a poly column; the columns are ordered so neighbours share diffusion, then a
 router wires them on Metal1 (Metal2, an obstruction in the LEF, only where Metal1 runs out).
+Gates of one net two columns apart share one GatPoly bar and one contact (the fingers of an
+`ng=2` device), and a gate contact moves 85 nm aside to clear a wire crossing the channel next
+to it, so an output can sit beside its driver's gate, as in the kit's cells.
 `--hint hint.json` fixes the column order (a list of `[nmos, pmos]` device names; needed above
 nine columns). A cell that cannot be compiled stops with exit code 2 and one line naming what
 failed: an unknown device model, a pin without a device or a direction, or the nets and the
