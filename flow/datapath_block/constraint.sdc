@@ -2,7 +2,7 @@
 # compares each number here with tests/cases/timing_environment.json). Numbers are written out, not
 # computed, so the test can compare them exactly: I/O delay = 20% of 5.000 ns.
 # ORFS reads this file at every step and the standalone STA (redit/flowrun.py) at every corner.
-current_design cells_block
+current_design datapath_block
 
 create_clock -name core_clock -period 5.000 [get_ports clk]
 

@@ -1,0 +1,82 @@
+# A registered 8-bit datapath synthesised onto our row cells (ORFS, platform ihp-sg13g2).
+# Run through `python -m redit.flowrun datapath_block`, which sets WORK_HOME under
+# build/flow/ and the variables below. By hand:
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/config.mk WORK_HOME=... \
+#        NUM_CORES=$(nproc) REDIT_CDL=<kit CDL + our CDL>
+export DESIGN_NAME     = datapath_block
+export DESIGN_NICKNAME = datapath_block
+export PLATFORM        = ihp-sg13g2
+
+REDIT_FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+export VERILOG_FILES = $(REDIT_FLOW_DIR)datapath_block.v
+export SDC_FILE      = $(REDIT_FLOW_DIR)constraint.sdc
+
+# Where our library comes from (the driver may point at a stand-in under build/).
+REDIT_LIB_DIR  ?= $(abspath $(REDIT_FLOW_DIR)../../libs.ref/redit_sg13g2)
+# 1: the reference run, the kit's cells only (our library not loaded, no kit cell dont_use).
+REDIT_KIT_ONLY ?= 0
+# Our cells to leave out (dont_use), their kit twins allowed again: a partial run, a
+# diagnosis aid while one of ours cannot be routed. Empty for the real check.
+REDIT_KIT_CELLS ?=
+
+# Our cells and the kit's cell of the same function and pins (redit/flowrun.py KIT_TWIN; a
+# test compares the two lists).
+REDIT_CELLS = redit_inv_1 redit_inv_2 redit_buf_1 redit_buf_2 redit_nand2_1 redit_nor2_1 \
+              redit_or2_1 redit_and2_1 redit_xor2_1 redit_xnor2_1 redit_mux2_1
+REDIT_KIT_TWINS = $(patsubst redit_%,sg13g2_%,$(REDIT_CELLS))
+
+ifeq ($(REDIT_KIT_ONLY),1)
+  REDIT_BUF_PREFIX = sg13g2
+else
+  REDIT_BUF_PREFIX = redit
+  # Extra row cells: this platform reads ADDITIONAL_{TYP,SLOW,FAST}_LIBS into
+  # {TYP,SLOW,FAST}_LIB_FILES (ADDITIONAL_LIBS is never read here).
+  export ADDITIONAL_LEFS     = $(REDIT_LIB_DIR)/lef/redit_sg13g2.lef
+  export ADDITIONAL_GDS      = $(REDIT_LIB_DIR)/gds/redit_sg13g2.gds
+  export ADDITIONAL_TYP_LIBS = $(REDIT_LIB_DIR)/lib/redit_sg13g2_typ_1p20V_27C.lib
+  export ADDITIONAL_SLOW_LIBS = $(REDIT_LIB_DIR)/lib/redit_sg13g2_slow_1p08V_125C.lib
+  export ADDITIONAL_FAST_LIBS = $(REDIT_LIB_DIR)/lib/redit_sg13g2_fast_1p32V_m40C.lib
+  # write_cdl needs every master's .SUBCKT: the driver assembles kit CDL + ours.
+  ifneq ($(REDIT_CDL),)
+    export CDL_FILE = $(REDIT_CDL)
+  endif
+  # Synthesis, placement, resizing, CTS and hold repair use ours in place of the kit's cells
+  # of the same function: those are dont_use (with the platform's own list), ours never.
+  export DONT_USE_CELLS += $(filter-out $(patsubst redit_%,sg13g2_%,$(REDIT_KIT_CELLS)),$(REDIT_KIT_TWINS)) \
+                           $(REDIT_KIT_CELLS)
+  ifneq ($(filter redit_buf_1 redit_buf_2,$(REDIT_KIT_CELLS)),)
+    REDIT_BUF_PREFIX = sg13g2
+  endif
+endif
+
+# Where the flow names a buffer itself, it is ours (the kit's in the kit-only run), so the two
+# runs build alike:
+#  - yosys `insbuf` on feed-through wires (the platform names sg13g2_buf_1, dont_use here);
+#  - buffer_ports in global placement (left to itself, with the kit's buf_1/buf_2 dont_use,
+#    it put sg13g2_dlygate4sd3_1 on all 32 ports);
+#  - the clock tree (CTS infers from every buffer otherwise).
+# ABC_DRIVER_CELL (sg13g2_buf_4) only models the input drive for ABC and is not placed;
+# the tie cells (sg13g2_tiehi/tielo) have no twin of ours. repair_design and repair_timing
+# choose among the buffers that are not dont_use (ours here).
+# (override: the platform config, read after this file, assigns it with '=')
+override export MIN_BUF_CELL_AND_PORTS = $(REDIT_BUF_PREFIX)_buf_1 A X
+export BUFFER_PORTS_ARGS = -buffer_cell $(REDIT_BUF_PREFIX)_buf_1
+export CTS_BUF_LIST = $(REDIT_BUF_PREFIX)_buf_2
+# floorplan.tcl runs repair_timing (unbuffer, sizeup, swap) without set_dont_use; this hook
+# applies DONT_USE_CELLS there as every later step does.
+export PRE_FLOORPLAN_TCL = $(REDIT_FLOW_DIR)dont_use.tcl
+
+# Power ring needs a core >= 100 um, 20 um inside the die (SIGNOFF.md).
+export DIE_AREA  = 0 0 160 160
+export CORE_AREA = 20 20 140 140
+export PLACE_DENSITY = 0.35
+
+# Fill cells only: the kit's decap cells break M1.b in the kit's DRC deck.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Resizing and hold repair see every corner the block is signed off at (SPEC.md "Timing
+# environment"): the platform's {TYP,SLOW,FAST}_LIB_FILES, ours added above.
+export CORNERS = typ slow fast
+
+export OR_SEED ?= 42
+export TNS_END_PERCENT = 100

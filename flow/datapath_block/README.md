@@ -1,0 +1,71 @@
+# datapath_block: a real block synthesised onto our row cells
+
+It replaces `cells_block`, which instantiated our six cells by hand with `DONT_USE_CELLS +=
+redit_*`. The new name says what changed: this block is plain RTL and nothing in it names a
+cell. Yosys/ABC, OpenROAD's buffering and resizing, and CTS choose our cells themselves.
+
+`datapath_block.v`: a registered 8-bit datapath. The input registers are `a`, `b`, `op`, `inv`
+and the output registers are `y`, `cout`, `eq`, `lt`, `parity`. All registers are the kit's
+`sg13g2_dfrbpq_1` for now (a later issue brings ours). Between them:
+`y = op: a+b | max(a,b) | rotate-left(a, b[2:0]) | a & ~b`, inverted when `inv`, plus
+`a == b`, `a < b`, the carry out and the parity of `y`. The adder and the comparators give
+xor2/xnor2/nand2/nor2/inv. `max` and the rotator give mux2. Port buffering, repair and the
+clock tree give buf_1, buf_2 and inv_2.
+
+## What config.mk does
+
+- `DONT_USE_CELLS +=` the kit's cell of the same function and pins as each of ours, for all
+  eleven (sg13g2_inv_1, inv_2, buf_1, buf_2, nand2_1, nor2_1, or2_1, and2_1, xor2_1, xnor2_1,
+  mux2_1). The platform's own list stays, and none of ours is dont_use. `REDIT_CELLS` lists
+  ours; test_60 compares it with `redit.flowrun.KIT_TWIN` and with `redit/catalog.py`.
+- Where the flow names a buffer itself, it names ours:
+  - `MIN_BUF_CELL_AND_PORTS = redit_buf_1 A X` (yosys insbuf). It needs `override`, because
+    the platform config is read after this one and assigns the variable with `=`.
+  - `BUFFER_PORTS_ARGS = -buffer_cell redit_buf_1`. Without it, and with the kit's buf_1 and
+    buf_2 dont_use, buffer_ports put `sg13g2_dlygate4sd3_1` on every port.
+  - `CTS_BUF_LIST = redit_buf_2`.
+  - `ABC_DRIVER_CELL` (sg13g2_buf_4) only models input drive for ABC and is never placed. The
+    tie cells have no twin of ours.
+- `PRE_FLOORPLAN_TCL = dont_use.tcl`. ORFS's floorplan.tcl runs `repair_timing` (unbuffer,
+  sizeup, swap) without `set_dont_use`; the hook applies the list there as every later step
+  does. test_60 checks that 6_final.v holds no kit twin.
+- `CORNERS = typ slow fast`, so resizing and hold repair see every sign-off corner. Hold
+  repair picks among the buffers that are not dont_use. So far no corner has needed it.
+- Everything else is as before: DIE 160x160, CORE 20..140 (the power ring needs it),
+  PLACE_DENSITY 0.35, fill cells only (the kit's decaps break M1.b), OR_SEED 42, NUM_CORES
+  from `nproc` capped by REDIT_JOBS. `constraint.sdc` is the timing environment of SPEC.md
+  (test_61).
+- `REDIT_KIT_ONLY=1` is the reference run. It does not load our library and adds no dont_use
+  beyond the platform's. It names the kit twins where the flow names a buffer.
+  `REDIT_KIT_CELLS=<ours>` makes those of ours dont_use and allows their twins again (a
+  diagnosis aid).
+
+## Running it
+
+    python -m redit.flowrun datapath_block              # CI: tests/test_60_flow.py
+    python -m redit.flowrun datapath_block --kit-only   # the kit's cells only
+    make block-kit-reference                            # both, fresh -> doc/block_vs_kit.md
+
+Every figure (cell counts per function, area, slack per corner, power, wall time) is in
+`doc/block_vs_kit.md`. Code writes that file, not a person. test_60 requires its ours column
+to equal the CI run, and fails with a list of stale rows after a library or flow change: then
+run `make block-kit-reference` again. The driver also prints the count table, e.g.
+`build/flow/datapath_block/summary.txt`.
+
+## Cells the block does not reach (reported, not hand-instantiated)
+
+`redit_and2_1` and `redit_or2_1`. ABC maps a two-input AND or OR onto the kit's `and2_2` or
+`or2_2`. Those cells have the same Liberty area as ours (ours are 2.88 um wide, the kit's
+and2_1/or2_1 2.40 um) and twice the drive. In an experiment, not this config, with those two
+also dont_use, ABC put ours in their places. test_60's `UNREACHED` lists both cells with this
+reason. The list fails as soon as a listed cell appears or the reason stops holding (ours
+smaller than the kit's _2).
+
+`redit_inv_2` shows up only as a CTS dummy load, with its output unconnected. It is placed and
+goes through DRC and LVS, but sits on no data path. The STA counts it in the clock network.
+
+## LVS damaged cases
+
+test_60 swaps two pins in our CDL and LVS must fail on the topology. The pairs are
+`redit_mux2_1` A0/A1 and `redit_nand2_1` A/B (A sits at the top of the NMOS stack). The
+synthesised block drives each of these pins from a different net.
