@@ -1,8 +1,13 @@
-"""Route a block of sg13g2 logic around our row cells with OpenROAD-flow-scripts, then sign it off.
+"""Synthesise, place and route a block onto our row cells with OpenROAD-flow-scripts, then sign it off.
 
-    python -m redit.flowrun cells_block              # our library from libs.ref/redit_sg13g2
-    python -m redit.flowrun cells_block --kit-only   # the same block with the kit's cells
-    python -m redit.flowrun cells_block --kit-cells redit_or2_1,redit_mux2_1   # those two the kit's
+    python -m redit.flowrun datapath_block              # our library from libs.ref/redit_sg13g2
+    python -m redit.flowrun datapath_block --kit-only   # the same block, the kit's cells only
+    python -m redit.flowrun datapath_block --kit-cells redit_or2_1,redit_mux2_1
+                                                        # those two of ours dont_use, kit twins allowed
+    python -m redit.flowrun datapath_block --reference  # ours and kit-only, then doc/block_vs_kit.md
+
+The block's config.mk makes the kit's cell of the same function as each of ours (KIT_TWIN)
+dont_use, so synthesis, buffering, resizing and CTS put ours wherever that function is needed.
 
 Steps, each in its own folder under build/flow/<run>/:
   flow  make -f $FLOW_HOME/Makefile ... finish (WORK_HOME=build/flow/<run>), then 6_final.cdl
@@ -12,7 +17,9 @@ Steps, each in its own folder under build/flow/<run>/:
   sta   OpenSTA standalone at the corners of SPEC.md "Timing environment" (typ, slow, fast): kit +
         our Liberty per corner, 6_final.v, the block's constraint.sdc, 6_final.spef (OpenRCX with
         the platform's rules) at every corner; worst setup/hold slack per corner, the worst setup
-        path through our cells and the worst setup slack through each of our cells.
+        path through our cells, the worst setup slack through each of our cells and how many of
+        its instances sit in the clock network; cell area (Liberty) and power at the typ corner
+        (report_power with a fixed activity, POWER_ACTIVITY, on every net and input).
 
 Pass/fail comes from result files, never from exit codes. The flow itself is incremental (make):
 a second call with unchanged inputs only re-runs the checks.
@@ -35,13 +42,19 @@ from redit.signoff.tool_run import ToolError, fresh_dir, log_tail, run_logged, w
 FLOW_SRC = kit.REPO / "flow"
 FLOW_BUILD = kit.BUILD / "flow"
 PLATFORM = "ihp-sg13g2"
-# Our row cells, each with the kit's cell of the same function and pins (the kit-only run
-# and a partial run put those in place of ours).
-KIT_TWIN = {"redit_inv_1": "sg13g2_inv_1", "redit_nand2_1": "sg13g2_nand2_1",
-            "redit_nor2_1": "sg13g2_nor2_1", "redit_or2_1": "sg13g2_or2_1",
-            "redit_xor2_1": "sg13g2_xor2_1", "redit_mux2_1": "sg13g2_mux2_1"}
+# Our row cells, each with the kit's cell of the same function and pins: the block's config.mk
+# makes these kit cells dont_use (flow/datapath_block/config.mk REDIT_CELLS, compared by a test),
+# and the kit-only run uses them in place of ours.
+KIT_TWIN = {f"redit_{s}": f"sg13g2_{s}" for s in (
+    "inv_1", "inv_2", "buf_1", "buf_2", "nand2_1", "nor2_1", "or2_1", "and2_1", "xor2_1",
+    "xnor2_1", "mux2_1")}
 OUR_CELLS = tuple(KIT_TWIN)
 OR_SEED = 42
+# Power: OpenSTA report_power at this corner, every net and input toggling at this activity
+# (transitions per clock period), the same for our run and the kit-only run.
+POWER_CORNER = "typ"
+POWER_ACTIVITY = 0.1
+REFERENCE_REPORT = kit.REPO / "doc" / "block_vs_kit.md"
 
 # What our library must provide for the block (relative to the library folder).
 LIB_FILES = {
@@ -287,14 +300,27 @@ foreach c {{{corners}}} {{
   puts "REDIT_SLACK $c setup [worst_slack -max -scene $c] hold [worst_slack -min -scene $c]"
 }}
 puts "REDIT_SLEW violations [sta::max_slew_violation_count] limit [sta::max_slew_check_limit]"
+# cell area from the Liberty of every instance (no fill cells in 6_final.v)
+set area 0.0
+set insts [get_cells *]
+foreach inst $insts {{
+  set area [expr {{$area + [get_property [get_lib_cells -of_objects $inst] area]}}]
+}}
+puts "REDIT_AREA [format %.4f $area] [llength $insts]"
 set cells {{}}
 foreach ref {{{cells}}} {{
   set these [get_cells -filter "ref_name == $ref"]
-  if {{[llength $these] == 0}} {{ puts "REDIT_THROUGH $ref 0 none"; continue }}
+  if {{[llength $these] == 0}} {{ puts "REDIT_THROUGH $ref 0 none 0"; continue }}
   set outs [get_pins -of_objects $these -filter "direction == output"]
   set paths [find_timing_paths -path_delay max -through $outs]
   set slack [expr {{[llength $paths] ? [get_property [lindex $paths 0] slack] : "none"}}]
-  puts "REDIT_THROUGH $ref [llength $these] $slack"
+  # instances in the clock network: a clock reaches their input (CTS buffers and dummy loads)
+  set nclock 0
+  foreach c $these {{
+    set in [lindex [get_pins -of_objects $c -filter "direction == input"] 0]
+    if {{[llength [get_property $in clocks]]}} {{ incr nclock }}
+  }}
+  puts "REDIT_THROUGH $ref [llength $these] $slack $nclock"
   foreach c $these {{ puts "REDIT_INST $ref [get_full_name $c]" }}
   set cells [concat $cells $these]
 }}
@@ -306,6 +332,11 @@ puts "REDIT_PATH_END"
 puts "REDIT_HOLD_BEGIN"
 report_checks -path_delay min -through $outs -digits 3
 puts "REDIT_HOLD_END"
+set_power_activity -global -activity {activity}
+set_power_activity -input -activity {activity}
+puts "REDIT_POWER_BEGIN"
+report_power -scene {power_corner} -digits 6
+puts "REDIT_POWER_END"
 """
 
 
@@ -331,7 +362,7 @@ def write_sta_script(run: FlowRun) -> Path:
     script.write_text(STA_TCL.format(
         corners=" ".join(CORNERS), reads="\n".join(reads), netlist=run.netlist, design=run.design,
         sdc=FLOW_SRC / run.design / "constraint.sdc", spefs="\n".join(spefs),
-        cells=" ".join(run.through_cells)))
+        cells=" ".join(run.through_cells), activity=POWER_ACTIVITY, power_corner=POWER_CORNER))
     return script
 
 
@@ -355,9 +386,13 @@ def run_sta_step(run: FlowRun) -> dict:
     m = re.search(r"^REDIT_CELLS (\d+)", text, re.M)
     res["cells"] = int(m.group(1)) if m else 0
     res["instances"] = re.findall(r"^REDIT_INST \S+ (\S+)", text, re.M)
-    for ref, n, slack in re.findall(r"^REDIT_THROUGH (\S+) (\d+) (\S+)", text, re.M):
-        res["through"][ref] = {"instances": int(n),
+    for ref, n, slack, nclock in re.findall(r"^REDIT_THROUGH (\S+) (\d+) (\S+) (\d+)", text, re.M):
+        res["through"][ref] = {"instances": int(n), "clock": int(nclock),
                                "setup": None if slack == "none" else float(slack)}
+    m = re.search(r"^REDIT_AREA (\S+) (\d+)", text, re.M)
+    res["area"], res["instances_total"] = (float(m.group(1)), int(m.group(2))) if m else (None, 0)
+    m = re.search(r"REDIT_POWER_BEGIN\n(.*?)REDIT_POWER_END", text, re.S)
+    res["power"] = parse_power(m.group(1)) if m else {}
     m = re.search(r"REDIT_PATH_BEGIN\n(.*?)REDIT_PATH_END", text, re.S)
     res["path"] = m.group(1) if m else ""
     m = re.search(r"REDIT_HOLD_BEGIN\n(.*?)REDIT_HOLD_END", text, re.S)
@@ -365,10 +400,30 @@ def run_sta_step(run: FlowRun) -> dict:
     res["errors"] = re.findall(r"^(?:Error|Warning).*$", text, re.M)
     res["through_cell"] = any(f"({c})" in res["path"] for c in run.through_cells) \
         and "slack" in res["path"]
-    # every one of our cells lies on a timed path
-    res["through_each"] = bool(run.through_cells) and all(
-        res["through"].get(c, {}).get("setup") is not None for c in run.through_cells)
+    # every one of our cells the block contains lies on a timed data path or in the clock network
+    res["untimed"] = [c for c, th in res["through"].items()
+                      if th["instances"] and th["setup"] is None and th["clock"] == 0]
+    res["through_each"] = bool(run.through_cells) and not res["untimed"] and any(
+        th["instances"] for th in res["through"].values())
     return res
+
+
+def parse_power(text: str) -> dict:
+    """{group: {internal, switching, leakage, total}} in W from OpenSTA's report_power table."""
+    power = {}
+    for m in re.finditer(r"^(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(?:\s+\S+%)?\s*$", text, re.M):
+        try:
+            values = [float(v) for v in m.groups()[1:]]
+        except ValueError:
+            continue
+        power[m.group(1).lower()] = dict(zip(("internal", "switching", "leakage", "total"), values))
+    return power
+
+
+def design_area(run: FlowRun) -> float:
+    """OpenROAD's own figure: 'Design area N um^2' of the final report (6_report.log)."""
+    m = re.search(r"^Design area ([\d.]+) um\^2", (run.logs / "6_report.log").read_text(errors="replace"), re.M)
+    return float(m.group(1)) if m else None
 
 
 def make_variables(run: FlowRun, names, config: Path = None) -> dict:
@@ -382,16 +437,31 @@ def make_variables(run: FlowRun, names, config: Path = None) -> dict:
     return {n: found[n].strip() for n in names}
 
 
+def cell_table(run: FlowRun) -> str:
+    """Our cells (the kit's twins in the kit-only run): instances in 6_final.v, worst setup
+    slack of a data path through them, instances in the clock network."""
+    rows = ["| cell | instances | worst setup slack through it (ns) | in the clock network |",
+            "|---|---|---|---|"]
+    for cell in run.through_cells:
+        th = (run.sta or {}).get("through", {}).get(cell, {})
+        slack = th.get("setup")
+        rows.append(f"| {cell} | {run.cells.get(cell, 0)} | "
+                    + ("-" if slack is None else f"{slack:.3f}") + f" | {th.get('clock', '-')} |")
+    return "\n".join(rows)
+
+
 def summary(run: FlowRun) -> str:
     what = "kit only" if run.kit_only else f"library {run.lib_dir}"
     if run.kit_cells:
-        what += f"; kit twins in place of {', '.join(run.kit_cells)}"
+        what += f"; ours dont_use, kit twins allowed: {', '.join(run.kit_cells)}"
     lines = [f"== {run.design} in {run.run_dir} ({what})"]
     total = sum(run.cells.values())
     lines.append(f"router DRC violations: {route_violations(run)}")
-    lines.append(f"cells: {total} (no fill); "
-                 + ", ".join(f"{c} {run.cells.get(c, 0)}" for c in run.through_cells))
-    lines.append("  all: " + ", ".join(f"{k} {v}" for k, v in sorted(run.cells.items())))
+    lines.append(f"cells: {total} (no fill), of which "
+                 f"{sum(run.cells.get(c, 0) for c in run.through_cells)} "
+                 + ("kit twins of our cells" if run.kit_only else "ours"))
+    lines.append(cell_table(run))
+    lines.append("all: " + ", ".join(f"{k} {v}" for k, v in sorted(run.cells.items())))
     if run.drc:
         cats = ", ".join(f"{k}: {v}" for k, v in sorted(run.drc.by_category.items()))
         lines.append(f"DRC: {run.drc.total} marker(s){' (' + cats + ')' if cats else ''}")
@@ -407,15 +477,21 @@ def summary(run: FlowRun) -> str:
             lines.append(f"STA {corner}: worst setup slack {s['setup']:.3f} ns, worst hold slack {s['hold']:.3f} ns")
         lines.append(f"STA max transition: {run.sta['slew_violations']} violation(s) "
                      f"(tightest limit {run.sta['slew_limit']} ns)")
-        for cell, th in run.sta["through"].items():
-            lines.append(f"STA through {cell} ({th['instances']} instances): worst setup slack "
-                         + ("no timed path" if th["setup"] is None else f"{th['setup']:.3f} ns"))
+        lines.append(f"cell area (Liberty): {run.sta['area']:.2f} um2; OpenROAD design area: "
+                     f"{design_area(run)} um2")
+        total = run.sta["power"].get("total", {})
+        if total:
+            lines.append(f"power ({POWER_CORNER}, activity {POWER_ACTIVITY}): "
+                         f"{total['total'] * 1e3:.4f} mW (internal {total['internal'] * 1e3:.4f}, "
+                         f"switching {total['switching'] * 1e3:.4f}, leakage {total['leakage'] * 1e6:.4f} uW)")
+        if run.sta["untimed"]:
+            lines.append(f"on no timed path and not in the clock network: {', '.join(run.sta['untimed'])}")
     lines.append("wall time (s): " + ", ".join(f"{k} {v:.1f}" for k, v in run.times.items()))
     return "\n".join(lines)
 
 
 def execute(design: str, kit_only: bool = False, lib_dir=None,
-            run_name: str = None, checks: bool = True, kit_cells=()) -> FlowRun:
+            run_name: str = None, checks: bool = True, kit_cells=(), fresh: bool = False) -> FlowRun:
     if not (FLOW_SRC / design / "config.mk").is_file():
         raise FileNotFoundError(f"no flow/{design}/config.mk")
     unknown = [c for c in kit_cells if c not in OUR_CELLS]
@@ -424,6 +500,8 @@ def execute(design: str, kit_only: bool = False, lib_dir=None,
     kit.pdk_root()  # NoKit first
     default = design + ("_kit" if kit_only else "") + ("_partial" if kit_cells else "")
     run_dir = (FLOW_BUILD / (run_name or default)).resolve()
+    if fresh and run_dir.exists():
+        shutil.rmtree(run_dir)  # a whole run from Verilog, so its wall time is a real one
     run = FlowRun(design, run_dir, kit_only=kit_only,
                   lib_dir=None if kit_only else Path(lib_dir or kit.LIB_DIR).resolve(),
                   kit_cells=tuple(kit_cells))
@@ -445,33 +523,168 @@ def execute(design: str, kit_only: bool = False, lib_dir=None,
     return run
 
 
+def passed(run: FlowRun) -> bool:
+    """Router, DRC, LVS clean and timing closed at every corner (the figures the tests require)."""
+    if route_violations(run) != 0 or not (run.drc and run.drc.clean) or not (run.lvs and run.lvs.match):
+        return False
+    sta = run.sta or {}
+    return bool(sta.get("through_each")) and sta.get("slew_violations") == 0 and \
+        list(sta.get("slack", {})) == list(CORNERS) and \
+        all(s["setup"] > 0 and s["hold"] > 0 for s in sta["slack"].values())
+
+
+# ----------------------------------------------------------------------------- reference report
+
+# (key, row label, format) of the report's first table; the test reads the rows back by label.
+FIGURES = (
+    [("cells", "cells (no fill)", "d"),
+     ("cells_of_our_functions", "cells of our 11 functions", "d"),
+     ("area_liberty", "cell area, Liberty (um2)", ".2f"),
+     ("area_openroad", "design area, OpenROAD (um2)", ".0f")]
+    + [(f"{check}_{corner}", f"worst {check} slack {corner} (ns)", ".3f")
+       for check in ("setup", "hold") for corner in CORNERS]
+    + [(f"power_{kind}", f"power {kind}, {POWER_CORNER} (uW)", ".3f")
+       for kind in ("total", "internal", "switching", "leakage")]
+    + [("router_violations", "detailed router violations", "d"),
+       ("drc_markers", "DRC markers (run_drc.py --no_density)", "d"),
+       ("lvs", "LVS", "s")])
+
+
+def figures(run: FlowRun) -> dict:
+    """Every figure the reference report states about one run, taken from the run's files."""
+    sta = run.sta
+    power = sta["power"]["total"]
+    fig = {"cells": sum(run.cells.values()),
+           "cells_of_our_functions": sum(run.cells.get(c, 0) for c in run.through_cells),
+           "area_liberty": sta["area"], "area_openroad": design_area(run),
+           "router_violations": route_violations(run), "drc_markers": run.drc.total,
+           "lvs": "MATCH" if run.lvs.match else "MISMATCH"}
+    for corner, s in sta["slack"].items():
+        fig[f"setup_{corner}"], fig[f"hold_{corner}"] = s["setup"], s["hold"]
+    for kind in ("total", "internal", "switching", "leakage"):
+        fig[f"power_{kind}"] = power[kind] * 1e6
+    for ours, twin in KIT_TWIN.items():
+        fig[f"count_{ours.removeprefix('redit_')}"] = run.cells.get(twin if run.kit_only else ours, 0)
+    return fig
+
+
+def library_fingerprint(lib_dir: Path) -> str:
+    """sha256 (12 hex digits) of the library views the block reads: LEF, Liberty of the three
+    corners and CDL (the GDS is rebuilt, not committed)."""
+    import hashlib
+    files = library_files(lib_dir)
+    digest = hashlib.sha256()
+    for key in ("lef", "typ", "slow", "fast", "cdl"):
+        digest.update(files[key].read_bytes())
+    return digest.hexdigest()[:12]
+
+
+def _fmt(value, fmt: str) -> str:
+    return "-" if value is None else format(value, fmt)
+
+
+def reference_report(ours: FlowRun, ref: FlowRun) -> str:
+    fo, fk = figures(ours), figures(ref)
+    lines = [
+        f"# {ours.design}: our cells against the kit's cells only",
+        "",
+        "Written by `make block-kit-reference` (`python -m redit.flowrun "
+        f"{ours.design} --reference`); every figure comes from the two runs' files, none is "
+        "typed. tests/test_60_flow.py re-derives the ours column from the CI run.",
+        "",
+        f"- ours: the kit's cells of our functions dont_use, our library "
+        f"(fingerprint `{library_fingerprint(ours.lib_dir)}`, redit.flowrun.library_fingerprint) "
+        "loaded; synthesis, buffering, resizing and CTS use ours.",
+        "- kit only: our library not loaded, no kit cell dont_use beyond the platform's list; "
+        "the same buffers named where the flow names one (their kit twins).",
+        f"- same Verilog, SDC, floorplan, OR_SEED {OR_SEED}; ORFS on NUM_CORES "
+        f"{worker_count()}. STA: OpenSTA standalone with 6_final.spef at {', '.join(CORNERS)} "
+        "(SPEC.md \"Timing environment\"). Power: OpenSTA report_power at "
+        f"{POWER_CORNER}, set_power_activity -global and -input -activity {POWER_ACTIVITY}.",
+        "",
+        "| figure | ours | kit only |",
+        "|---|---|---|",
+    ]
+    lines += [f"| {label} | {_fmt(fo[key], fmt)} | {_fmt(fk[key], fmt)} |" for key, label, fmt in FIGURES]
+    lines += ["", "Cells of our functions (ours: redit_*, kit only: its sg13g2_* twin):", "",
+              "| function | ours | kit only |", "|---|---|---|"]
+    lines += [f"| {ours_cell.removeprefix('redit_')} | {fo['count_' + ours_cell.removeprefix('redit_')]} | "
+              f"{fk['count_' + ours_cell.removeprefix('redit_')]} |" for ours_cell in OUR_CELLS]
+    lines += ["", "Every master in 6_final.v (no fill):", "", "| master | ours | kit only |", "|---|---|---|"]
+    masters = sorted(set(ours.cells) | set(ref.cells))
+    lines += [f"| {m} | {ours.cells.get(m, 0)} | {ref.cells.get(m, 0)} |" for m in masters]
+    lines += ["", f"Wall time in seconds on {worker_count()} cores (not compared by any test):", "",
+              "| step | ours | kit only |", "|---|---|---|"]
+    for step in ("flow", "orfs:5", "drc", "lvs", "sta"):
+        label = "ORFS synth..GDS + CDL" if step == "flow" else \
+            ("of which routing (ORFS stage 5)" if step == "orfs:5" else step)
+        lines.append(f"| {label} | {_fmt(ours.times.get(step), '.0f')} | {_fmt(ref.times.get(step), '.0f')} |")
+    return "\n".join(lines) + "\n"
+
+
+def read_reference_report(text: str) -> dict:
+    """{key: (ours, kit only)} as printed, for the rows of FIGURES and the function counts."""
+    rows = {}
+    for m in re.finditer(r"^\| ([^|]+?) \| ([^|]+?) \| ([^|]+?) \|$", text, re.M):
+        rows.setdefault(m.group(1), (m.group(2), m.group(3)))
+    out = {}
+    for key, label, _ in FIGURES:
+        if label in rows:
+            out[key] = rows[label]
+    for cell in OUR_CELLS:
+        name = cell.removeprefix("redit_")
+        if name in rows:
+            out[f"count_{name}"] = rows[name]
+    return out
+
+
+def reference(design: str) -> tuple:
+    """Our run and the kit-only run, each fresh; the report goes to doc/block_vs_kit.md."""
+    ours = execute(design, fresh=True)
+    ref = execute(design, kit_only=True, fresh=True)
+    REFERENCE_REPORT.write_text(reference_report(ours, ref))
+    say(f"wrote {REFERENCE_REPORT}")
+    return ours, ref
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m redit.flowrun", description=__doc__.split("\n")[0])
-    ap.add_argument("design", help="a folder under flow/, e.g. cells_block")
+    ap.add_argument("design", help="a folder under flow/, e.g. datapath_block")
     group = ap.add_mutually_exclusive_group()
-    group.add_argument("--kit-only", action="store_true", help="the kit's cells in place of all of ours")
+    group.add_argument("--kit-only", action="store_true", help="the kit's cells only, our library not loaded")
     group.add_argument("--kit-cells", default="",
-                       help="comma-separated cells of ours to replace by their kit twins")
+                       help="comma-separated cells of ours to make dont_use (their kit twins allowed)")
+    group.add_argument("--reference", action="store_true",
+                       help=f"fresh runs with ours and kit only, then {REFERENCE_REPORT.relative_to(kit.REPO)}")
     ap.add_argument("--lib-dir", help="our library folder (default libs.ref/redit_sg13g2)")
     ap.add_argument("--run-name", help="folder under build/flow/ (default: the design name)")
     ap.add_argument("--no-checks", action="store_true", help="stop after the flow")
+    ap.add_argument("--fresh", action="store_true", help="delete the run folder first")
     args = ap.parse_args(argv)
     if args.kit_only and args.lib_dir:
         ap.error("--kit-only uses no library of ours")
+    if args.reference and (args.lib_dir or args.run_name or args.no_checks):
+        ap.error("--reference runs the default library and folders, with every check")
     try:
-        run = execute(args.design, args.kit_only, args.lib_dir, args.run_name,
-                      checks=not args.no_checks,
-                      kit_cells=[c for c in args.kit_cells.split(",") if c])
+        if args.reference:
+            runs = reference(args.design)
+        else:
+            runs = (execute(args.design, args.kit_only, args.lib_dir, args.run_name,
+                            checks=not args.no_checks, fresh=args.fresh,
+                            kit_cells=[c for c in args.kit_cells.split(",") if c]),)
     except kit.NoKit as err:
         print(err, file=sys.stderr)
         return 2
-    print(summary(run))
-    if run.sta.get("path"):
-        print(f"-- worst setup path through {', '.join(run.through_cells)} (worst over {'/'.join(CORNERS)}):")
-        print(run.sta["path"].strip())
-    ok = (not run.drc or run.drc.clean) and (not run.lvs or run.lvs.match) and \
-        (not run.sta or run.sta["through_each"])
-    return 0 if ok else 1
+    for run in runs:
+        print(summary(run))
+        if run.sta.get("path"):
+            print(f"-- worst setup path through {', '.join(run.through_cells)} (worst over {'/'.join(CORNERS)}):")
+            print(run.sta["path"].strip())
+    if args.reference:
+        print(REFERENCE_REPORT.read_text())
+    if args.no_checks:
+        return 0
+    return 0 if all(passed(run) for run in runs) else 1
 
 
 if __name__ == "__main__":
