@@ -1,19 +1,37 @@
-"""CI step 6: a routed block of sg13g2 logic around every row cell of our library.
+"""CI step 6: a real block synthesised onto our row cells, routed and signed off.
 
-One ORFS run (flow/cells_block, build/flow/cells_block/) is shared by every test here; the
-kit's DRC, LVS and OpenSTA run once on it. The damaged cases re-run only LVS, each with two
-pins of one of our cells swapped in its CDL (redit_mux2_1 A0/A1, redit_nand2_1 A/B), and must
-fail. Timing must close at every corner of SPEC.md "Timing environment"
+flow/datapath_block is a registered 8-bit datapath (add, compare, max, rotate) in plain Verilog:
+no cell is instantiated by hand. Its config.mk makes the kit's cell of the same function as
+each of ours dont_use, so Yosys/ABC, buffering, resizing and CTS use ours. One ORFS run
+(build/flow/datapath_block/) is shared by every test here; the kit's DRC, LVS and OpenSTA run
+once on it. The damaged cases re-run only LVS, each with two pins of one of our cells swapped
+in its CDL, and must fail. Timing must close at every corner of SPEC.md "Timing environment"
 (tests/cases/timing_environment.json; test_61 proves the SDC and the STA set-up equal that
-table).
+table). doc/block_vs_kit.md (make block-kit-reference) must state this run's figures.
 """
+import re
+from pathlib import Path
+
 import pytest
 
 from redit import flowrun, kit
+from redit.catalog import CELLS
 from timing_env import expected
 
-DESIGN = "cells_block"
-MIN_INSTANCES = 2  # of each of our cells
+DESIGN = "datapath_block"
+# Our cells that synthesis, buffering, resizing and CTS do not reach in this block, each with
+# the reason; test_unreached_cells_are_absent_for_their_reason keeps this list true both ways
+# (a cell listed here that the block starts to use, or whose reason no longer holds, fails).
+# ABC maps two-input AND/OR onto the kit's and2_2/or2_2: the same area as ours (10.89 um2,
+# 2.88 um wide; the kit's and2_1/or2_1 are 2.40 um) at twice the drive. With those two kit
+# cells dont_use as well (an experiment, not this config) ABC placed 2 x redit_and2_1 and
+# 3 x redit_or2_1 where it had them.
+UNREACHED = {
+    "redit_and2_1": ("sg13g2_and2_2", "ABC prefers the kit's and2_2 at equal area"),
+    "redit_or2_1": ("sg13g2_or2_2", "ABC prefers the kit's or2_2 at equal area"),
+}
+# The damaged LVS cases: two pins of an asymmetric cell of ours swapped in the CDL.
+SWAPS = {"mux2": ("redit_mux2_1", "A0", "A1"), "nand2": ("redit_nand2_1", "A", "B")}
 
 
 @pytest.fixture(scope="session")
@@ -23,16 +41,142 @@ def block():
     return flowrun.execute(DESIGN)
 
 
+def liberty_areas(path: Path) -> dict:
+    """{cell: area} read from a Liberty file here, independently of OpenSTA."""
+    text = path.read_text()
+    return {m.group(1): float(m.group(2)) for m in
+            re.finditer(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)\s*\{.*?^\s*area\s*:\s*([\d.]+)', text, re.M | re.S)}
+
+
+@pytest.fixture(scope="module")
+def areas():
+    out = liberty_areas(kit.stdcell() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
+    out.update(liberty_areas(flowrun.library_files(kit.LIB_DIR)["typ"]))
+    return out
+
+
+# ----------------------------------------------------------------------------- set-up (no flow run)
+
+def test_twins_cover_the_catalog_and_the_config():
+    """KIT_TWIN names every cell of redit/catalog.py, and config.mk lists the same cells."""
+    assert set(flowrun.KIT_TWIN) == set(CELLS), "redit/flowrun.py KIT_TWIN is not the catalog"
+    for ours, twin in flowrun.KIT_TWIN.items():
+        assert twin == "sg13g2_" + ours.removeprefix("redit_")
+    config = (flowrun.FLOW_SRC / DESIGN / "config.mk").read_text()
+    listed = re.search(r"^REDIT_CELLS = (.*?)(?<!\\)$", config, re.M | re.S).group(1)
+    assert sorted(listed.replace("\\", " ").split()) == sorted(flowrun.OUR_CELLS)
+
+
+CONFIG_NAMES = ("DONT_USE_CELLS", "MIN_BUF_CELL_AND_PORTS", "BUFFER_PORTS_ARGS", "CTS_BUF_LIST",
+                "CORNERS", "ADDITIONAL_LEFS", "FILL_CELLS", "PRE_FLOORPLAN_TCL")
+
+
+def config_problems(config: Path = None, case: str = "ours") -> list:
+    """What ORFS resolves from the block's config.mk (or a damaged copy) against what the block
+    needs: every kit twin dont_use and none of ours, the platform's own list kept, ours named
+    wherever the flow names a buffer, the sign-off corners, fill cells only."""
+    run = flowrun.FlowRun(DESIGN, kit.run_dir("test", "flow_config", case), lib_dir=kit.LIB_DIR)
+    got = flowrun.make_variables(run, CONFIG_NAMES, config=config)
+    dont_use = got["DONT_USE_CELLS"].split()
+    bad = [f"{t} is not dont_use" for t in flowrun.KIT_TWIN.values() if t not in dont_use]
+    bad += [f"{c} of ours is dont_use" for c in dont_use if c.startswith("redit_")]
+    bad += [f"the platform's {c} is not dont_use" for c in
+            ("sg13g2_lgcp_1", "sg13g2_sighold", "sg13g2_slgcp_1", "sg13g2_dfrbp_2") if c not in dont_use]
+    want = {"MIN_BUF_CELL_AND_PORTS": "redit_buf_1 A X", "BUFFER_PORTS_ARGS": "-buffer_cell redit_buf_1",
+            "CTS_BUF_LIST": "redit_buf_2", "CORNERS": " ".join(expected()["corners"]),
+            "FILL_CELLS": "sg13g2_fill_1 sg13g2_fill_2"}  # decaps break M1.b
+    bad += [f"{k} = {got[k]!r}, expected {v!r}" for k, v in want.items() if got[k].split() != v.split()]
+    if not got["ADDITIONAL_LEFS"].endswith("lef/redit_sg13g2.lef"):
+        bad.append(f"ADDITIONAL_LEFS = {got['ADDITIONAL_LEFS']!r}")
+    hook = Path(got["PRE_FLOORPLAN_TCL"])
+    if not (hook.is_file() and "set_dont_use" in hook.read_text()):
+        bad.append(f"PRE_FLOORPLAN_TCL {hook} does not apply DONT_USE_CELLS in floorplan")
+    return bad
+
+
+def damaged_config(case: str, old: str, new: str) -> Path:
+    src = flowrun.FLOW_SRC / DESIGN
+    folder = kit.run_dir("test", "flow_config", case)
+    text = (src / "config.mk").read_text()
+    assert text.count(old) == 1, f"expected one {old!r} to damage"
+    (folder / "config.mk").write_text(text.replace(old, new))
+    (folder / "dont_use.tcl").write_text((src / "dont_use.tcl").read_text())
+    return folder / "config.mk"
+
+
+def test_config_makes_the_kit_twins_dont_use(kit_root):
+    assert config_problems() == []
+
+
+def test_config_without_override_of_the_platform_buffer_fails(kit_root):
+    """The platform config, read after the block's, assigns MIN_BUF_CELL_AND_PORTS with '=':
+    without `override` yosys would insert the kit's buf_1, a dont_use cell."""
+    config = damaged_config("no_override", "override export MIN_BUF_CELL_AND_PORTS",
+                            "export MIN_BUF_CELL_AND_PORTS")
+    bad = config_problems(config, "no_override")
+    assert any(b.startswith("MIN_BUF_CELL_AND_PORTS = 'sg13g2_buf_1") for b in bad), bad
+
+
+def test_config_missing_a_twin_fails(kit_root):
+    config = damaged_config("no_xor_twin", "redit_xor2_1 redit_xnor2_1", "redit_xnor2_1")
+    assert config_problems(config, "no_xor_twin") == ["sg13g2_xor2_1 is not dont_use"]
+
+
+def test_kit_only_config_loads_nothing_of_ours(kit_root):
+    run = flowrun.FlowRun(DESIGN, kit.run_dir("test", "flow_config", "kit"), kit_only=True)
+    got = flowrun.make_variables(run, ("DONT_USE_CELLS", "ADDITIONAL_LEFS", "ADDITIONAL_TYP_LIBS",
+                                       "MIN_BUF_CELL_AND_PORTS", "BUFFER_PORTS_ARGS", "CTS_BUF_LIST"))
+    assert not set(flowrun.KIT_TWIN.values()) & set(got["DONT_USE_CELLS"].split())
+    assert "redit" not in got["ADDITIONAL_LEFS"] + got["ADDITIONAL_TYP_LIBS"]
+    assert got["MIN_BUF_CELL_AND_PORTS"].split()[0] == "sg13g2_buf_1"
+    assert got["BUFFER_PORTS_ARGS"].split() == ["-buffer_cell", "sg13g2_buf_1"]
+    assert got["CTS_BUF_LIST"].split() == ["sg13g2_buf_2"]
+
+
+def test_block_instantiates_no_cell_by_hand():
+    text = (flowrun.FLOW_SRC / DESIGN / f"{DESIGN}.v").read_text()
+    code = re.sub(r"//.*", "", text)
+    assert not re.search(r"\b(redit|sg13g2)_\w+", code), "the block must be synthesised, not hand-built"
+
+
+# ----------------------------------------------------------------------------- the routed block
+
 def test_block_routes(block):
     assert block.gds.is_file()
     assert flowrun.route_violations(block) == 0, "the detailed router left violations"
-    assert sum(block.cells.values()) >= 30
+    assert sum(block.cells.values()) >= 200, "a few hundred cells"
 
 
-def test_block_uses_every_cell_of_ours(block):
+def test_block_uses_our_cells(block):
+    """Each of our cells is placed at least once, but for the UNREACHED ones; printed as a table."""
+    print("\n" + flowrun.cell_table(block))
     assert block.our_cells == list(flowrun.OUR_CELLS), "the check runs with all of our cells"
-    few = {c: block.cells.get(c, 0) for c in flowrun.OUR_CELLS if block.cells.get(c, 0) < MIN_INSTANCES}
-    assert not few, f"6_final.v has too few of our cells (synthesis or resizing lost them): {few}"
+    missing = [c for c in flowrun.OUR_CELLS if c not in UNREACHED and block.cells.get(c, 0) < 1]
+    assert not missing, f"6_final.v has none of {missing}:\n" + flowrun.cell_table(block)
+
+
+def test_unreached_cells_are_absent_for_their_reason(block, areas):
+    for cell, (rival, why) in UNREACHED.items():
+        assert block.cells.get(cell, 0) == 0, f"{cell} is in the block now: take it out of UNREACHED"
+        assert areas[cell] >= areas[rival], \
+            f"{cell} ({areas[cell]} um2) is now smaller than {rival} ({areas[rival]} um2): " \
+            f"'{why}' no longer holds, re-check and update UNREACHED"
+        assert block.cells.get(rival, 0) > 0, f"the block does not use {rival}: '{why}' is not the reason"
+
+
+def test_no_kit_twin_in_the_block(block):
+    """dont_use held at every step (synthesis, floorplan repair, placement, CTS, routing)."""
+    twins = {t: block.cells[t] for t in flowrun.KIT_TWIN.values() if block.cells.get(t)}
+    assert not twins, f"kit cells of our functions in 6_final.v: {twins}"
+
+
+def test_block_area_rederived(block, areas):
+    """Cell area from our counts of 6_final.v and the Liberty areas read here equals OpenSTA's
+    sum and OpenROAD's design area."""
+    ours = sum(areas[m] * n for m, n in block.cells.items())
+    assert block.sta["area"] == pytest.approx(ours, abs=0.01)
+    assert block.sta["instances_total"] == sum(block.cells.values())
+    assert flowrun.design_area(block) == pytest.approx(ours, abs=1.0)
 
 
 def test_block_drc_clean(block):
@@ -43,24 +187,28 @@ def test_block_drc_clean(block):
 def test_block_lvs_match(block):
     assert block.lvs.match, block.lvs.summary()
     # LVS must have compared each of our cells' transistors, not purged it as a black box
-    purged = [c for c in flowrun.OUR_CELLS if not flowrun.lvs_sees_cell(block.lvs, c)]
+    used = [c for c in flowrun.OUR_CELLS if block.cells.get(c)]
+    purged = [c for c in used if not flowrun.lvs_sees_cell(block.lvs, c)]
     assert not purged, f"not compared as circuits: {purged}\n" + block.lvs.summary()
 
 
-def test_block_sta_through_our_cells(block):
+def test_block_sta_closes_through_our_cells(block):
     sta = block.sta
     assert not [e for e in sta["errors"] if e.startswith("Error")], sta["errors"]
-    assert sta["cells"] >= MIN_INSTANCES * len(flowrun.OUR_CELLS)
     assert sta["through_cell"], sta["path"]
-    # every one of our cells lies on a timed path
-    untimed = [c for c in flowrun.OUR_CELLS if sta["through"].get(c, {}).get("setup") is None]
-    assert not untimed, f"no timed path through {untimed}: {sta['through']}"
+    # every one of our cells the block holds lies on a timed data path or in the clock tree
+    assert not sta["untimed"], f"neither on a timed path nor in the clock network: {sta['untimed']}"
+    for cell, th in sta["through"].items():
+        assert th["instances"] == block.cells.get(cell, 0), (cell, th)
     corners = list(expected()["corners"])
     assert list(sta["slack"]) == corners, sta["slack"]
     for corner in corners:
         assert sta["slack"][corner]["setup"] > 0, sta["slack"]
         assert sta["slack"][corner]["hold"] > 0, sta["slack"]
     assert sta["slew_violations"] == 0, "max transition (SDC 1.0 ns or a Liberty limit) violated"
+    total = sta["power"]["total"]
+    assert total["total"] > 0
+    assert total["total"] == pytest.approx(total["internal"] + total["switching"] + total["leakage"], rel=1e-4)
 
 
 def test_block_rc_is_platform_nominal(block):
@@ -79,17 +227,104 @@ def test_block_rc_is_platform_nominal(block):
     assert (block.results / rc["spef"]).is_file()
 
 
-def test_block_lvs_fails_with_swapped_mux_inputs(block):
-    bad = flowrun.run_lvs_step(block, "lvs_swap_mux2_a0_a1", swap_pins=("redit_mux2_1", "A0", "A1"))
-    assert not bad.match, "LVS passed with A0/A1 of redit_mux2_1 swapped in the CDL"
-    # the block is built so that the swap is a topology change, not just a port renaming
+@pytest.mark.parametrize("case", sorted(SWAPS))
+def test_block_lvs_fails_with_swapped_inputs(block, case):
+    """Two inputs of an asymmetric cell of ours swapped in its CDL .SUBCKT (redit_mux2_1
+    A0/A1: data inputs of one select state; redit_nand2_1 A/B: A at the top of the NMOS stack,
+    B at VSS). The synthesised block drives them from different nets, so LVS must fail on
+    the topology, not only on a name."""
+    cell, a, b = SWAPS[case]
+    assert block.cells.get(cell, 0) > 0, f"the block has no {cell} to damage"
+    bad = flowrun.run_lvs_step(block, f"lvs_swap_{case}", swap_pins=(cell, a, b))
+    assert not bad.match, f"LVS passed with {a}/{b} of {cell} swapped in the CDL"
     assert not bad.xref_match, bad.summary()
 
 
-def test_block_lvs_fails_with_swapped_nand_inputs(block):
-    """redit_nand2_1 is asymmetric in its transistors (A at the top of the NMOS stack, B at
-    VSS); the block drives A from our xor2 and B from a register, so a swap is a topology
-    change."""
-    bad = flowrun.run_lvs_step(block, "lvs_swap_nand2_a_b", swap_pins=("redit_nand2_1", "A", "B"))
-    assert not bad.match, "LVS passed with A/B of redit_nand2_1 swapped in the CDL"
-    assert not bad.xref_match, bad.summary()
+# ----------------------------------------------------------------------------- reference report
+
+# How close the report's ours column must be to this run (the runs are deterministic with
+# OR_SEED fixed; a report from another library or flow differs by more).
+TOLERANCE = {"area_liberty": 0.01, "area_openroad": 1.0, "slack": 0.002, "power_rel": 0.002}
+
+
+def report_figures() -> dict:
+    assert flowrun.REFERENCE_REPORT.is_file(), "run `make block-kit-reference`"
+    return flowrun.read_reference_report(flowrun.REFERENCE_REPORT.read_text())
+
+
+def test_reference_report_format():
+    """Every figure row and every function row is there, both columns filled."""
+    got = report_figures()
+    want = [key for key, _, _ in flowrun.FIGURES] + \
+        [f"count_{c.removeprefix('redit_')}" for c in flowrun.OUR_CELLS]
+    assert sorted(got) == sorted(want)
+    for key, _, fmt in flowrun.FIGURES:
+        for value in got[key]:
+            if fmt == "s":
+                assert value in ("MATCH", "MISMATCH"), (key, value)
+            else:
+                float(value)
+    for side in (0, 1):
+        counts = sum(int(got[f"count_{c.removeprefix('redit_')}"][side]) for c in flowrun.OUR_CELLS)
+        assert counts == int(got["cells_of_our_functions"][side])
+        parts = sum(float(got[f"power_{k}"][side]) for k in ("internal", "switching", "leakage"))
+        assert float(got["power_total"][side]) == pytest.approx(parts, abs=0.002)
+    # the reference run closed too, and was clean
+    for key in ("router_violations", "drc_markers"):
+        assert got[key] == ("0", "0"), key
+    assert got["lvs"] == ("MATCH", "MATCH")
+    for corner in flowrun.CORNERS:
+        for check in ("setup", "hold"):
+            assert all(float(v) > 0 for v in got[f"{check}_{corner}"])
+
+
+def stale_figures(report_text: str, fig: dict) -> list:
+    """Rows of the report's ours column that differ from this run's figures by more than
+    TOLERANCE (counts and verdicts exactly)."""
+    got = {k: v[0] for k, v in flowrun.read_reference_report(report_text).items()}
+    stale = []
+    for key, label, fmt in flowrun.FIGURES:
+        value = fig[key]
+        if fmt in ("d", "s"):
+            ok = got[key] == format(value, fmt)
+        elif key.startswith(("setup", "hold")):
+            ok = abs(float(got[key]) - value) <= TOLERANCE["slack"]
+        elif key.startswith("power"):
+            ok = abs(float(got[key]) - value) <= TOLERANCE["power_rel"] * abs(value) + 0.001
+        else:
+            ok = abs(float(got[key]) - value) <= TOLERANCE[key]
+        if not ok:
+            stale.append(f"{label}: report {got[key]}, this run {format(value, fmt)}")
+    for cell in flowrun.OUR_CELLS:
+        key = f"count_{cell.removeprefix('redit_')}"
+        if int(got[key]) != fig[key]:
+            stale.append(f"{cell}: report {got[key]}, this run {fig[key]}")
+    return stale
+
+
+def test_reference_report_matches_this_run(block):
+    """The ours column is this run's figures: rerun `make block-kit-reference` when the
+    library or the flow changed."""
+    stale = stale_figures(flowrun.REFERENCE_REPORT.read_text(), flowrun.figures(block))
+    assert not stale, "doc/block_vs_kit.md is stale (run `make block-kit-reference`):\n" + "\n".join(stale)
+
+
+def _shifted(fig: dict, key: str, delta) -> dict:
+    out = dict(fig)
+    out[key] = out[key] + delta
+    return out
+
+
+def test_reference_check_catches_a_changed_figure(block):
+    """Just past each tolerance fails, just inside passes (the run's figures moved, the
+    report kept)."""
+    text = flowrun.REFERENCE_REPORT.read_text()
+    fig = flowrun.figures(block)
+    assert stale_figures(text, fig) == []
+    assert any(s.startswith("worst setup slack typ") for s in stale_figures(text, _shifted(fig, "setup_typ", 0.004)))
+    assert stale_figures(text, _shifted(fig, "setup_typ", 0.0015)) == []
+    assert any(s.startswith("worst hold slack fast") for s in stale_figures(text, _shifted(fig, "hold_fast", -0.004)))
+    assert any(s.startswith("power total") for s in
+               stale_figures(text, _shifted(fig, "power_total", fig["power_total"] * 0.005)))
+    assert any(s.startswith("redit_mux2_1") for s in stale_figures(text, _shifted(fig, "count_mux2_1", 1)))
+    assert any(s.startswith("cell area") for s in stale_figures(text, _shifted(fig, "area_liberty", 0.02)))

@@ -38,7 +38,7 @@ def damaged(src: Path, case: str, old: str, new: str) -> Path:
     return out
 
 
-def committed_sdc(design="cells_block") -> Path:
+def committed_sdc(design="datapath_block") -> Path:
     return flowrun.FLOW_SRC / design / "constraint.sdc"
 
 
@@ -146,7 +146,7 @@ def test_sdc_with_an_unknown_command_is_refused():
 
 
 def test_slow_corner_reading_typ_liberty_fails(env, kit_root):
-    run = planned_run("cells_block", "sta_slow_reads_typ")
+    run = planned_run("datapath_block", "sta_slow_reads_typ")
     script = flowrun.write_sta_script(run)
     kit_lib = kit.stdcell() / "lib"
     bad_script = damaged(script, "sta_slow_reads_typ",
@@ -158,7 +158,7 @@ def test_slow_corner_reading_typ_liberty_fails(env, kit_root):
 
 def damaged_config(case: str, line: str) -> Path:
     config = case_dir(case) / "config.mk"
-    config.write_text((flowrun.FLOW_SRC / "cells_block" / "config.mk").read_text() + line + "\n")
+    config.write_text((flowrun.FLOW_SRC / "datapath_block" / "config.mk").read_text() + line + "\n")
     return config
 
 
@@ -167,12 +167,12 @@ def test_config_overriding_rcx_rules_fails(env, kit_root):
     # take effect; the config still must not pretend to choose the rules.
     config = damaged_config("config_rcx_override",
                             "export RCX_RULES = $(PLATFORM_DIR)/IHP_rcx_patterns.rules")
-    bad = rc_mismatches(planned_run("cells_block", "config_rcx_override"), config, env)
+    bad = rc_mismatches(planned_run("datapath_block", "config_rcx_override"), config, env)
     assert "config.mk sets RCX_RULES" in bad, bad
 
 
 def test_config_naming_a_layer_rc_file_fails(env, kit_root):
     config = damaged_config("config_layer_rc", "export LAYER_PARASITICS_FILE = $(REDIT_FLOW_DIR)myRC.tcl")
-    bad = rc_mismatches(planned_run("cells_block", "config_layer_rc"), config, env)
+    bad = rc_mismatches(planned_run("datapath_block", "config_layer_rc"), config, env)
     assert "config.mk sets LAYER_PARASITICS_FILE" in bad, bad
     assert any(b.startswith("LAYER_PARASITICS_FILE resolves to") for b in bad), bad
