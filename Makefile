@@ -46,5 +46,9 @@ rules: $(STAMP)
 test: gds pex
 	$(PY) -m pytest -p no:cacheprovider tests
 
+# Outside CI: the routed block with ours and with the kit's cells only -> doc/block_vs_kit.md
+block-kit-reference: gds
+	$(PY) -m redit.flowrun datapath_block --reference
+
 clean:
 	rm -rf build $(LIB)/gds

@@ -31,7 +31,8 @@ make test     # set up .venv, rebuild from source, run every sign-off check
 | `redit/char/` | ngspice characterisation (conventions: `libs.ref/redit_sg13g2/doc/liberty_conventions.md`) and the side-by-side table with the kit's twins, `libs.ref/redit_sg13g2/doc/cells_vs_kit.md` (both layouts extracted by the same Magic run, one bench) |
 | `redit/crosscheck/` | the independent bench: its own decks, raw-waveform measurement and Liberty reader; re-measures every Liberty entry type, the Verilog specify delays and every figure of the side-by-side table |
 | `redit/signoff/` | wrappers around the kit's DRC and LVS, Magic extraction, kit XOR, test arrays, OpenROAD pin access on every cell (`pin_access.py`) |
-| `flow/` | OpenROAD (ORFS) blocks that use our cells (`cells_block`: every row cell) |
+| `flow/` | OpenROAD (ORFS) blocks synthesised onto our cells (`datapath_block`, `redit/flowrun.py`) |
+| `doc/block_vs_kit.md` | the routed block with ours against the same block with the kit's cells only (`make block-kit-reference`) |
 | `libs.ref/redit_sg13g2/` | the library in the kit's shape: `cdl lef lib verilog spice doc` (+ built `gds`) |
 | `libs.ref/redit_sg13g2/doc/cells.md` | every cell with its KLayout picture (`doc/pictures/<cell>.png`), size and area (`make pictures`) |
 | `tests/` | pytest sign-off; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs taken from elsewhere |
@@ -63,6 +64,23 @@ column where the router ran out of tracks. The library's own cells are compiled 
 each cell beside its kit twin (`sg13g2_<same suffix>`, its layout extracted at run time) for
 `doc/cells_vs_kit.md`: area, every arc's delay and internal energy, pin capacitance, leakage.
 Each figure where ours is larger than the kit's is a row of `UNMET.md`.
+
+## The routed block
+
+```
+.venv/bin/python -m redit.flowrun datapath_block              # ORFS, then the kit's DRC, LVS and OpenSTA (CI: test_60)
+.venv/bin/python -m redit.flowrun datapath_block --kit-only   # the same block with the kit's cells only
+make block-kit-reference                                      # both, fresh, then doc/block_vs_kit.md (outside CI)
+```
+
+`flow/datapath_block` is a registered 8-bit datapath written as plain RTL. Its `config.mk` makes
+the kit's cell of the same function as each of ours dont_use and names ours wherever the flow
+names a buffer, so synthesis, port buffering, repair and CTS place ours
+(`flow/datapath_block/README.md` gives each setting and the cells the block does not reach).
+Run folders go under `build/flow/<run>/` and `summary.txt` there prints the count of each of our
+cells. `doc/block_vs_kit.md` holds the area, the slack per corner, the typ power, the cell counts
+and the wall time of both runs. Code writes it and test_60 compares its ours column with the
+CI run.
 
 ## Conventions
 
