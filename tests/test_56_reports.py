@@ -144,12 +144,15 @@ def test_ratio_or_difference_must_follow_the_figures(table, measured, sign):
     assert len(found) == 1 and "ratio" in found[0], found
 
 
-def test_bold_mark_must_follow_the_figures(table, measured):
+@pytest.mark.parametrize("worse", [True, False])
+def test_bold_mark_must_follow_the_figures(table, measured, worse):
+    """A bold figure (ours worse) printed plain, and a plain one printed bold."""
     damaged = copy.deepcopy(table)
-    fig = _first(damaged, "delay")["figures"]["typ"]
+    fig = next(f for r in damaged.rows if r["kind"] == "delay" for f in r["figures"].values()
+               if f["bold"] == worse)
     fig["bold"] = not fig["bold"]
     found = reports.differences(damaged, measured)
-    assert len(found) == 1 and "bold" in found[0], found
+    assert len(found) == 1 and f"ratio {'plain' if worse else 'bold'} but" in found[0], found
 
 
 def test_a_missing_row_is_caught(table, measured):

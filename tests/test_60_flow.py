@@ -26,10 +26,8 @@ DESIGN = "datapath_block"
 # 2.88 um wide; the kit's and2_1/or2_1 are 2.40 um) at twice the drive. With those two kit
 # cells dont_use as well (an experiment, not this config) ABC placed 2 x redit_and2_1 and
 # 3 x redit_or2_1 where it had them.
-UNREACHED = {
-    "redit_and2_1": ("sg13g2_and2_2", "ABC prefers the kit's and2_2 at equal area"),
-    "redit_or2_1": ("sg13g2_or2_2", "ABC prefers the kit's or2_2 at equal area"),
-}
+# Kit cells ABC would take in place of two of ours at the same area (config.mk REDIT_KIT_RIVALS)
+RIVALS = ("sg13g2_and2_2", "sg13g2_or2_2")
 # The damaged LVS cases: two pins of an asymmetric cell of ours swapped in the CDL.
 SWAPS = {"mux2": ("redit_mux2_1", "A0", "A1"), "nand2": ("redit_nand2_1", "A", "B")}
 
@@ -78,7 +76,7 @@ def config_problems(config: Path = None, case: str = "ours") -> list:
     run = flowrun.FlowRun(DESIGN, kit.run_dir("test", "flow_config", case), lib_dir=kit.LIB_DIR)
     got = flowrun.make_variables(run, CONFIG_NAMES, config=config)
     dont_use = got["DONT_USE_CELLS"].split()
-    bad = [f"{t} is not dont_use" for t in flowrun.KIT_TWIN.values() if t not in dont_use]
+    bad = [f"{t} is not dont_use" for t in list(flowrun.KIT_TWIN.values()) + list(RIVALS) if t not in dont_use]
     bad += [f"{c} of ours is dont_use" for c in dont_use if c.startswith("redit_")]
     bad += [f"the platform's {c} is not dont_use" for c in
             ("sg13g2_lgcp_1", "sg13g2_sighold", "sg13g2_slgcp_1", "sg13g2_dfrbp_2") if c not in dont_use]
@@ -147,21 +145,13 @@ def test_block_routes(block):
     assert sum(block.cells.values()) >= 200, "a few hundred cells"
 
 
-def test_block_uses_our_cells(block):
-    """Each of our cells is placed at least once, but for the UNREACHED ones; printed as a table."""
+def test_block_uses_every_cell_of_ours(block):
+    """Each of our cells is placed at least once by synthesis, resizing or CTS; printed as a table."""
     print("\n" + flowrun.cell_table(block))
     assert block.our_cells == list(flowrun.OUR_CELLS), "the check runs with all of our cells"
-    missing = [c for c in flowrun.OUR_CELLS if c not in UNREACHED and block.cells.get(c, 0) < 1]
+    missing = [c for c in flowrun.OUR_CELLS if block.cells.get(c, 0) < 1]
     assert not missing, f"6_final.v has none of {missing}:\n" + flowrun.cell_table(block)
-
-
-def test_unreached_cells_are_absent_for_their_reason(block, areas):
-    for cell, (rival, why) in UNREACHED.items():
-        assert block.cells.get(cell, 0) == 0, f"{cell} is in the block now: take it out of UNREACHED"
-        assert areas[cell] >= areas[rival], \
-            f"{cell} ({areas[cell]} um2) is now smaller than {rival} ({areas[rival]} um2): " \
-            f"'{why}' no longer holds, re-check and update UNREACHED"
-        assert block.cells.get(rival, 0) > 0, f"the block does not use {rival}: '{why}' is not the reason"
+    assert not [c for c in RIVALS if block.cells.get(c, 0)], "a dont_use rival of ours was placed"
 
 
 def test_no_kit_twin_in_the_block(block):

@@ -24,6 +24,10 @@ REDIT_KIT_CELLS ?=
 REDIT_CELLS = redit_inv_1 redit_inv_2 redit_buf_1 redit_buf_2 redit_nand2_1 redit_nor2_1 \
               redit_or2_1 redit_and2_1 redit_xor2_1 redit_xnor2_1 redit_mux2_1
 REDIT_KIT_TWINS = $(patsubst redit_%,sg13g2_%,$(REDIT_CELLS))
+# Kit cells of the same function as one of ours that ABC prefers at the same area (and2_2 and
+# or2_2 are as large as our and2_1/or2_1, 2.88 um, with twice the drive): left usable, ours
+# would never be chosen, and the block must use every cell of ours (SPEC.md, CI step 6).
+REDIT_KIT_RIVALS = sg13g2_and2_2 sg13g2_or2_2
 
 ifeq ($(REDIT_KIT_ONLY),1)
   REDIT_BUF_PREFIX = sg13g2
@@ -43,7 +47,7 @@ else
   # Synthesis, placement, resizing, CTS and hold repair use ours in place of the kit's cells
   # of the same function: those are dont_use (with the platform's own list), ours never.
   export DONT_USE_CELLS += $(filter-out $(patsubst redit_%,sg13g2_%,$(REDIT_KIT_CELLS)),$(REDIT_KIT_TWINS)) \
-                           $(REDIT_KIT_CELLS)
+                           $(REDIT_KIT_RIVALS) $(REDIT_KIT_CELLS)
   ifneq ($(filter redit_buf_1 redit_buf_2,$(REDIT_KIT_CELLS)),)
     REDIT_BUF_PREFIX = sg13g2
   endif

@@ -52,14 +52,13 @@ to equal the CI run, and fails with a list of stale rows after a library or flow
 run `make block-kit-reference` again. The driver also prints the count table, e.g.
 `build/flow/datapath_block/summary.txt`.
 
-## Cells the block does not reach (reported, not hand-instantiated)
+## Two kit cells of the same function are dont_use too
 
-`redit_and2_1` and `redit_or2_1`. ABC maps a two-input AND or OR onto the kit's `and2_2` or
-`or2_2`. Those cells have the same Liberty area as ours (ours are 2.88 um wide, the kit's
-and2_1/or2_1 2.40 um) and twice the drive. In an experiment, not this config, with those two
-also dont_use, ABC put ours in their places. test_60's `UNREACHED` lists both cells with this
-reason. The list fails as soon as a listed cell appears or the reason stops holding (ours
-smaller than the kit's _2).
+ABC maps a two-input AND or OR onto the kit's `and2_2` or `or2_2` when they are allowed: they
+have the same Liberty area as our `and2_1`/`or2_1` (ours are 2.88 um wide, the kit's _1 cells
+2.40 um) and twice the drive, so ours would never be chosen. The block must use every cell of
+ours (SPEC.md, CI step 6), so `REDIT_KIT_RIVALS` makes those two dont_use as well; test_60
+checks both are in the resolved list and that none is placed.
 
 `redit_inv_2` shows up only as a CTS dummy load, with its output unconnected. It is placed and
 goes through DRC and LVS, but sits on no data path. The STA counts it in the clock network.
