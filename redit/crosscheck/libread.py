@@ -128,3 +128,43 @@ def bilinear(index_1, index_2, values, x: float, y: float) -> float:
 
 def interpolate_1d(index_1, values, x: float) -> float:
     return float(np.interp(x, index_1, values))
+
+
+# ------------------------------------------------------------------ sequential cells
+
+def templates(library: Node) -> dict:
+    """Table template name -> {"variable_1": ..., "variable_2": ...} of the library."""
+    found = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for node in library.all(kind):
+            found[node.args[0]] = {k: v for k, v in node.attrs.items() if k.startswith("variable_")}
+    return found
+
+
+def lookup(library: Node, group: Node, table: str, at: dict) -> float:
+    """Value of table `table` of `group` at {template variable: value}: the template names
+    which index is which (a constraint's index_1 is the constrained pin's transition in the
+    kit's files, but the file says so, not we); a table without indices is a scalar."""
+    node = group.only(table)
+    if "index_1" not in node.attrs:
+        values = [float(x) for part in node.attrs["values"] for x in part.split(",")]
+        if len(values) != 1:
+            raise ValueError(f"{table} of {group.kind}: no index but {len(values)} values")
+        return values[0]
+    variables = templates(library).get(node.args[0] if node.args else "", {})
+    index_1, index_2, values = group.table(table)
+    names = [variables.get("variable_1"), variables.get("variable_2")]
+    if names[0] not in at or (index_2 is not None and names[1] not in at):
+        raise KeyError(f"{table} ({node.args[0] if node.args else '?'}): variables {names}, "
+                       f"the bench gives {sorted(at)}")
+    if index_2 is None:
+        return interpolate_1d(index_1, values.ravel(), at[names[0]])
+    return bilinear(index_1, index_2, values, at[names[0]], at[names[1]])
+
+
+def state_group(cell: Node):
+    """The cell's ff or latch group, or None."""
+    groups = cell.all("ff") + cell.all("latch")
+    if len(groups) > 1:
+        raise KeyError(f"cell {cell.args[0]}: {len(groups)} ff/latch groups")
+    return groups[0] if groups else None
