@@ -1,0 +1,665 @@
+/* Test fixture for redit.crosscheck's sequential reader and comparator (tests/test_57).
+Written for the tests, in the structure of the kit's sg13g2_dfrbpq_1 and sg13g2_dlhq_1:
+each figure at the second entry of its indices was measured once by the bench itself on
+the cells' schematic netlists (typ, mos_tt 1.20 V 27 C) and rounded; every other table
+entry is filled in and means nothing. Not a characterisation of anything. */
+library (redit_seq_fixture) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  nom_process : 1;
+  nom_temperature : 27;
+  nom_voltage : 1.2;
+  lu_table_template (CONSTRAINT_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263");
+    index_2 ("0.0186, 0.51636, 1.263");
+  }
+  lu_table_template (TIMING_DELAY_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174");
+    index_2 ("0.001, 0.0234, 0.039");
+  }
+  power_lut_template (POWER_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174");
+    index_2 ("0.001, 0.0234, 0.039");
+  }
+  lu_table_template (mpw_CONSTRAINT_3x1) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263");
+  }
+  power_lut_template (passive_POWER_3x1) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174");
+  }
+  cell (redit_dfrq_1) {
+    area : 1;
+    cell_leakage_power : 393.104;
+    leakage_power () {
+      value : 340.081;
+      when : "!CLK&!D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 363.039;
+      when : "!CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 390.809;
+      when : "!CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 335.479;
+      when : "!CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 497.249;
+      when : "!CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 401.554;
+      when : "!CLK&D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 356.767;
+      when : "CLK&!D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 373.164;
+      when : "CLK&!D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 434.414;
+      when : "CLK&!D&Q&RESET_B";
+    }
+    leakage_power () {
+      value : 417.706;
+      when : "CLK&D&!Q&!RESET_B";
+    }
+    leakage_power () {
+      value : 434.102;
+      when : "CLK&D&!Q&RESET_B";
+    }
+    leakage_power () {
+      value : 372.887;
+      when : "CLK&D&Q&RESET_B";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.039;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.15935, 0.24895, 0.31135", \
+          "0.18665, 0.27625, 0.33865", \
+          "0.21374, 0.30334, 0.36574" \
+          );
+        }
+        rise_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.03719, 0.10439, 0.15119", \
+          "0.05279, 0.11999, 0.16679", \
+          "0.06827, 0.13547, 0.18227" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.13681, 0.22641, 0.28881", \
+          "0.16411, 0.25371, 0.31611", \
+          "0.1912, 0.2808, 0.3432" \
+          );
+        }
+        fall_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.01285, 0.08005, 0.12685", \
+          "0.02845, 0.09565, 0.14245", \
+          "0.04393, 0.11113, 0.15793" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.24061, 0.33021, 0.39261", \
+          "0.26791, 0.35751, 0.41991", \
+          "0.295, 0.3846, 0.447" \
+          );
+        }
+        fall_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.02737, 0.09457, 0.14137", \
+          "0.04297, 0.11017, 0.15697", \
+          "0.05845, 0.12565, 0.17245" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.0177625, 0.0177849, 0.0178005", \
+          "0.0179185, 0.0179409, 0.0179565", \
+          "0.0180733, 0.0180957, 0.0181113" \
+          );
+        }
+        fall_power (POWER_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.024205, 0.0242274, 0.024243", \
+          "0.024361, 0.0243834, 0.024399", \
+          "0.0245158, 0.0245382, 0.0245538" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (POWER_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.0199463, 0.0199687, 0.0199843", \
+          "0.0201023, 0.0201247, 0.0201403", \
+          "0.0202571, 0.0202795, 0.0202951" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      capacitance : 0.003;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_3x1) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ( \
+          "-0.082478, 0.31573, 0.913042" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_3x1) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ( \
+          "-0.157438, 0.24077, 0.838082" \
+          );
+        }
+      }
+      internal_power () {
+        when : "(!D * !Q * !RESET_B)";
+        rise_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0059363, 0.0067163, 0.0074903" \
+          );
+        }
+        fall_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0092749, 0.0100549, 0.0108289" \
+          );
+        }
+      }
+      internal_power () {
+        when : "(!D * !Q * RESET_B)";
+        rise_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0059291, 0.0067091, 0.0074831" \
+          );
+        }
+        fall_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0092668, 0.0100468, 0.0108208" \
+          );
+        }
+      }
+      internal_power () {
+        when : "(D * !Q * !RESET_B)";
+        rise_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0101679, 0.0109479, 0.0117219" \
+          );
+        }
+        fall_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0053611, 0.0061411, 0.0069151" \
+          );
+        }
+      }
+      internal_power () {
+        when : "(D * Q * RESET_B)";
+        rise_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0052617, 0.0060417, 0.0068157" \
+          );
+        }
+        fall_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0096221, 0.0104021, 0.0111761" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0068237, 0.0076037, 0.0083777" \
+          );
+        }
+        fall_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0083812, 0.0091612, 0.0099352" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      nextstate_type : "data";
+      direction : "input";
+      capacitance : 0.003;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+          "0.077394, 0.052506, 0.015174", \
+          "0.152058, 0.12717, 0.089838", \
+          "0.264054, 0.239166, 0.201834" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+          "0.022864, -0.002024, -0.039356", \
+          "0.097528, 0.07264, 0.035308", \
+          "0.209524, 0.184636, 0.147304" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+          "0.002354, -0.022534, -0.059866", \
+          "0.077018, 0.05213, 0.014798", \
+          "0.189014, 0.164126, 0.126794" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+          "0.067424, 0.042536, 0.005204", \
+          "0.142088, 0.1172, 0.079868", \
+          "0.254084, 0.229196, 0.191864" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : "input";
+      capacitance : 0.003;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+          "-0.046616, -0.071504, -0.108836", \
+          "0.028048, 0.00316, -0.034172", \
+          "0.140044, 0.115156, 0.077824" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+          "0.000104, -0.024784, -0.062116", \
+          "0.074768, 0.04988, 0.012548", \
+          "0.186764, 0.161876, 0.124544" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_3x1) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ( \
+          "0.120412, 0.51862, 1.11593" \
+          );
+        }
+      }
+    }
+    ff (IQ,IQN) {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+  }
+  cell (redit_dlhq_1) {
+    area : 1;
+    cell_leakage_power : 261.032;
+    leakage_power () {
+      value : 257.572;
+      when : "!D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 288.669;
+      when : "!D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 246.223;
+      when : "!D&GATE&!Q";
+    }
+    leakage_power () {
+      value : 318.51;
+      when : "D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 227.142;
+      when : "D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 228.078;
+      when : "D&GATE&Q";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.039;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.05814, 0.14774, 0.21014", \
+          "0.08544, 0.17504, 0.23744", \
+          "0.11253, 0.20213, 0.26453" \
+          );
+        }
+        rise_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.01973, 0.08693, 0.13373", \
+          "0.03533, 0.10253, 0.14933", \
+          "0.05081, 0.11801, 0.16481" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.04886, 0.13846, 0.20086", \
+          "0.07616, 0.16576, 0.22816", \
+          "0.10325, 0.19285, 0.25525" \
+          );
+        }
+        fall_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "-0.0038, 0.0634, 0.1102", \
+          "0.0118, 0.079, 0.1258", \
+          "0.02728, 0.09448, 0.14128" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.10116, 0.19076, 0.25316", \
+          "0.12846, 0.21806, 0.28046", \
+          "0.15555, 0.24515, 0.30755" \
+          );
+        }
+        rise_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.01975, 0.08695, 0.13375", \
+          "0.03535, 0.10255, 0.14935", \
+          "0.05083, 0.11803, 0.16483" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.10292, 0.19252, 0.25492", \
+          "0.13022, 0.21982, 0.28222", \
+          "0.15731, 0.24691, 0.30931" \
+          );
+        }
+        fall_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "-0.00376, 0.06344, 0.11024", \
+          "0.01184, 0.07904, 0.12584", \
+          "0.02732, 0.09452, 0.14132" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (POWER_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.0017377, 0.0017601, 0.0017757", \
+          "0.0018937, 0.0019161, 0.0019317", \
+          "0.0020485, 0.0020709, 0.0020865" \
+          );
+        }
+        fall_power (POWER_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.0111377, 0.0111601, 0.0111757", \
+          "0.0112937, 0.0113161, 0.0113317", \
+          "0.0114485, 0.0114709, 0.0114865" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "GATE";
+        rise_power (POWER_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.0064451, 0.0064675, 0.0064831", \
+          "0.0066011, 0.0066235, 0.0066391", \
+          "0.0067559, 0.0067783, 0.0067939" \
+          );
+        }
+        fall_power (POWER_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+          "0.0153983, 0.0154207, 0.0154363", \
+          "0.0155543, 0.0155767, 0.0155923", \
+          "0.0157091, 0.0157315, 0.0157471" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      capacitance : 0.003;
+      timing () {
+        related_pin : "GATE";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+          "-0.147816, -0.172704, -0.210036", \
+          "-0.073152, -0.09804, -0.135372", \
+          "0.038844, 0.013956, -0.023376" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+          "-0.042686, -0.067574, -0.104906", \
+          "0.031978, 0.00709, -0.030242", \
+          "0.143974, 0.119086, 0.081754" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+          "0.069784, 0.044896, 0.007564", \
+          "0.144448, 0.11956, 0.082228", \
+          "0.256444, 0.231556, 0.194224" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+          "-0.033296, -0.058184, -0.095516", \
+          "0.041368, 0.01648, -0.020852", \
+          "0.153364, 0.128476, 0.091144" \
+          );
+        }
+      }
+    }
+    pin (GATE) {
+      clock : true;
+      direction : "input";
+      capacitance : 0.003;
+      timing () {
+        related_pin : "GATE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_3x1) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ( \
+          "-0.123158, 0.27505, 0.872362" \
+          );
+        }
+      }
+      internal_power () {
+        when : "(!D * !Q)";
+        rise_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0031448, 0.0039248, 0.0046988" \
+          );
+        }
+        fall_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.008205, 0.008985, 0.009759" \
+          );
+        }
+      }
+      internal_power () {
+        when : "(D * Q)";
+        rise_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0032649, 0.0040449, 0.0048189" \
+          );
+        }
+        fall_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0087337, 0.0095137, 0.0102877" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0032048, 0.0039848, 0.0047588" \
+          );
+        }
+        fall_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0084693, 0.0092493, 0.0100233" \
+          );
+        }
+      }
+    }
+    latch (IQ,IQN) {
+      data_in : "D";
+      enable : "GATE";
+    }
+  }
+}

@@ -1,0 +1,297 @@
+"""The independent bench for flip-flops and latches (redit.crosscheck.seq*: its own decks,
+its own search with the criterion "clock -> Q pushed out by 10% or wrong value stored", its
+own Liberty reader) and what it checks.
+
+- tests/cases/seq_fixture_typ.lib (written for these tests in the kit's structure; its
+  figures were measured once by this bench on the schematic netlists) agrees with the bench,
+  which tests the reader and the comparator; every limit is shown failing 1.2 limits from the
+  bench's own figure and passing 0.8 limits from it, on both sides, for every kind of figure;
+- the damages that matter are caught: a factor of 2 on a constraint, setup and hold swapped,
+  rise and fall constraints swapped, the clear arc's unateness swapped, the minimum pulse
+  width's high and low pulses swapped, the best state written for the worst, a wrong ff group;
+- the search's own answer is checked by re-running the experiment either side of it;
+- our Liberty: each sequential cell that is in the file or catalogued in CELLS is compared,
+  at the typical corner, and must have every figure; a cell in neither is not yet made.
+"""
+import numpy as np
+import pytest
+
+import libedit
+from redit import kit
+from redit.catalog import CELLS, SEQUENTIAL
+from redit.char.corners import TYPICAL
+from redit.crosscheck import libread, seqbench, seqcheck, seqcompare, seqmeasure, seqmodel, seqnet
+
+FIXTURE = kit.REPO / "tests" / "cases" / "seq_fixture_typ.lib"
+FIXTURE_CELLS = ("redit_dfrq_1", "redit_dlhq_1")
+FLOP, LATCH = FIXTURE_CELLS
+OUTSIDE, INSIDE = 1.2, 0.8      # multiples of a limit
+
+
+@pytest.fixture(scope="session")
+def figures(kit_root):
+    specs = [SEQUENTIAL[c] for c in FIXTURE_CELLS]
+    return seqcheck.measure_for(FIXTURE, specs, TYPICAL, kit.run_dir("test", "seqbench"), source="schematic")
+
+
+@pytest.fixture(scope="session")
+def fixture_text():
+    return FIXTURE.read_text()
+
+
+def judge(text, name, figures, cell=FLOP):
+    path = libedit.write(text, kit.run_dir("test", "seqbench_damaged") / f"{name}.lib")
+    return seqcompare.differences(path, SEQUENTIAL[cell], figures[cell])[0]
+
+
+def entries(figures, cell=FLOP):
+    return seqcompare.differences(FIXTURE, SEQUENTIAL[cell], figures[cell])[1]
+
+
+@pytest.mark.parametrize("cell", FIXTURE_CELLS)
+def test_fixture_agrees_with_bench(figures, cell):
+    problems, found = seqcompare.differences(FIXTURE, SEQUENTIAL[cell], figures[cell])
+    assert not problems, "\n".join(problems)
+    assert figures[cell].source == "schematic"
+    kinds = {e.kind for e in found}
+    assert kinds == set(seqcompare.LIMITS), kinds
+    names = {e.where.split()[-1] for e in found}
+    assert {"rise_constraint", "fall_constraint", "cell_rise", "cell_fall"} <= names, names
+
+
+# ---------------------------------------------------------------- moving one figure
+
+def _bracket(axis, value):
+    exact = np.nonzero(np.isclose(axis, value, rtol=0, atol=1e-12))[0]
+    if len(exact):
+        return [int(exact[0])]
+    k = int(np.searchsorted(axis, value)) - 1
+    return [k, k + 1]
+
+
+def set_figure(text, entry, target):
+    """The text with the one figure `entry` reads moved to `target` (the table entries around
+    its point scaled, or the attribute rewritten)."""
+    path, name, point = entry.locator
+    if name.endswith(("_rise", "_fall", "_transition", "_constraint", "_power")):
+        values = libedit.table_values(text, path, name)
+        index_1 = libedit.table_index(text, path, name, "index_1")
+        if len(point) > 1 and values.shape[0] > 1:
+            rows, cols = _bracket(index_1, point[0]), _bracket(libedit.table_index(text, path, name, "index_2"), point[1])
+        else:
+            rows, cols = [0], _bracket(index_1, point[0])
+        for i in rows:
+            for j in cols:
+                values[i, j] *= target / entry.liberty
+        return libedit.set_table(text, path, name, values)
+    return libedit.set_attribute(text, path, name, lambda _: f"{target:.9g}")
+
+
+def limit(entry) -> float:
+    relative, floor = seqcompare.LIMITS[entry.kind]
+    return max(relative * abs(entry.bench), floor)
+
+
+def pick(figures, kind, which):
+    """The entry of `kind` with the largest (relative limit) or smallest |bench| figure."""
+    found = sorted((e for c in FIXTURE_CELLS for e in entries(figures, c) if e.kind == kind), key=lambda e: abs(e.bench))
+    return found[-1] if which == "largest" else found[0]
+
+
+@pytest.mark.parametrize("multiple", (OUTSIDE, INSIDE), ids=("just_past_fails", "just_inside_passes"))
+@pytest.mark.parametrize("sign", (+1, -1), ids=("above", "below"))
+@pytest.mark.parametrize("which", ("largest", "smallest"))
+@pytest.mark.parametrize("kind", sorted(seqcompare.LIMITS))
+def test_limit(figures, fixture_text, kind, which, sign, multiple):
+    entry = pick(figures, kind, which)
+    cell = next(c for c in FIXTURE_CELLS if entry in entries(figures, c))
+    target = entry.bench + sign * multiple * limit(entry)
+    problems = judge(set_figure(fixture_text, entry, target), f"{kind}_{which}_{sign}_{multiple}", figures, cell)
+    if multiple > 1:
+        assert any(p.startswith(entry.where + " ") for p in problems), (str(entry), problems)
+    else:
+        assert problems == [], problems
+
+
+@pytest.mark.parametrize("kind", sorted(seqcompare.LIMITS))
+def test_both_regimes_of_each_limit(kind):
+    """Where the floor governs (a figure far below floor / relative) and where the relative
+    limit does, 1.2 limits off fails and 0.8 passes."""
+    relative, floor = seqcompare.LIMITS[kind]
+    for bench in (floor / relative / 4, floor / relative * 4):
+        allowed = max(relative * bench, floor)
+        for sign in (+1, -1):
+            assert not seqcompare.Entry("x", kind, bench + sign * OUTSIDE * allowed, bench).ok
+            assert seqcompare.Entry("x", kind, bench + sign * INSIDE * allowed, bench).ok
+
+
+def test_constraint_and_pulse_limits_are_the_issues():
+    """Setup, hold, recovery, removal and minimum pulse width within 5% or 5 ps; clock -> Q
+    like every delay, 2% or 1 ps."""
+    assert seqcompare.LIMITS["constraint"] == (0.05, 0.005)
+    assert seqcompare.LIMITS["pulse_width"] == (0.05, 0.005)
+    assert seqcompare.LIMITS["seq_delay"] == (0.02, 0.001)
+
+
+# ---------------------------------------------------------------- the faults that matter
+
+def pin_group(cell, pin, related=None, timing_type=None, kind="timing", when=None):
+    attrs = {"when": when}
+    if related:
+        attrs["related_pin"] = related
+    if timing_type:
+        attrs["timing_type"] = timing_type
+    return [("cell", cell, None), ("pin", pin, None), (kind, None, attrs)]
+
+
+SETUP = pin_group(FLOP, "D", "CLK", "setup_rising")
+HOLD = pin_group(FLOP, "D", "CLK", "hold_rising")
+
+
+@pytest.mark.parametrize("factor", (2.0, 0.5))
+@pytest.mark.parametrize("table", ("rise_constraint", "fall_constraint"))
+def test_factor_of_two_on_a_constraint_is_caught(figures, fixture_text, factor, table):
+    entry = next(e for e in entries(figures) if e.where.startswith(f"{FLOP}.D setup_rising") and e.where.endswith(table))
+    assert abs(entry.bench) > 2 * seqcompare.LIMITS["constraint"][1], "pick a setup a factor of 2 can move past the floor"
+    problems = judge(libedit.scale_table(fixture_text, SETUP, table, factor), f"setup_x{factor}_{table}", figures)
+    assert any(p.startswith(f"{FLOP}.D setup_rising (default) {table}") for p in problems), problems
+
+
+def _swap_in_pin(text, cell, pin, a, b):
+    start, end = libedit.find(text, [("cell", cell, None), ("pin", pin, None)])
+    body = text[start:end].replace(a, "\0").replace(b, a).replace("\0", b)
+    return text[:start] + body + text[end:]
+
+
+@pytest.mark.parametrize("cell,pin,edge", [(FLOP, "D", "rising"), (LATCH, "D", "falling")])
+def test_setup_and_hold_swapped_is_caught(figures, fixture_text, cell, pin, edge):
+    damaged = _swap_in_pin(fixture_text, cell, pin, f"timing_type : setup_{edge}", f"timing_type : hold_{edge}")
+    assert damaged != fixture_text
+    problems = judge(damaged, f"setup_hold_swapped_{cell}", figures, cell)
+    assert any(f"{pin} setup_{edge}" in p for p in problems) and any(f"{pin} hold_{edge}" in p for p in problems), problems
+
+
+@pytest.mark.parametrize("group", [SETUP, HOLD], ids=("setup", "hold"))
+def test_rise_and_fall_constraint_swapped_is_caught(figures, fixture_text, group):
+    damaged = libedit.swap_tables(fixture_text, group, "rise_constraint", "fall_constraint")
+    problems = judge(damaged, f"swapped_{group[-1][2]['timing_type']}", figures)
+    kind = group[-1][2]["timing_type"]
+    assert any(f"{kind} (default) rise_constraint" in p for p in problems), problems
+
+
+def test_swapped_rise_and_fall_clock_to_q_is_caught(figures, fixture_text):
+    path = pin_group(FLOP, "Q", "CLK", "rising_edge")
+    problems = judge(libedit.swap_tables(fixture_text, path, "cell_rise", "cell_fall"), "swapped_clk_q", figures)
+    assert any("CLK->Q rising_edge (default) cell_rise" in p for p in problems), problems
+
+
+def test_clear_arc_unateness_swapped_is_caught(figures, fixture_text):
+    path = pin_group(FLOP, "Q", "RESET_B", "clear")
+    damaged = libedit.set_attribute(fixture_text, path, "timing_sense", lambda _: "negative_unate")
+    problems = judge(damaged, "clear_negative", figures)
+    assert any("RESET_B->Q clear" in p and "timing_sense negative_unate" in p for p in problems), problems
+
+
+def test_clear_arc_with_a_rising_table_is_caught(figures, fixture_text):
+    path = pin_group(FLOP, "Q", "RESET_B", "clear")
+    start, end = libedit.find(fixture_text, path)
+    damaged = fixture_text[:start] + fixture_text[start:end].replace("cell_fall (", "cell_rise (") + fixture_text[end:]
+    problems = judge(damaged, "clear_rise", figures)
+    assert any("RESET_B->Q clear" in p and "tables" in p for p in problems), problems
+
+
+def test_min_pulse_width_high_and_low_swapped_is_caught(figures, fixture_text):
+    path = pin_group(FLOP, "CLK", "CLK", "min_pulse_width")
+    entries_ = {e.where.split()[-1]: e for e in entries(figures) if e.where.startswith(f"{FLOP}.CLK min_pulse_width")}
+    high, low = entries_["rise_constraint"], entries_["fall_constraint"]
+    assert abs(high.bench - low.bench) > 2 * limit(high), "high and low pulses too alike to tell apart"
+    problems = judge(libedit.swap_tables(fixture_text, path, "rise_constraint", "fall_constraint"), "mpw_swapped", figures)
+    assert any("CLK min_pulse_width rise_constraint" in p for p in problems), problems
+
+
+def test_min_pulse_width_of_the_best_state_is_caught(figures, fixture_text):
+    """RESET_B's low pulse must be the worst over the clock's levels; the best one fails."""
+    pulses = [v for k, v in figures[FLOP].values.items() if k[0] == "pulse" and k[1] == "RESET_B"]
+    entry = next(e for e in entries(figures) if e.where.startswith(f"{FLOP}.RESET_B min_pulse_width"))
+    assert max(pulses) - min(pulses) > 2 * limit(entry) * 1e-9
+    problems = judge(set_figure(fixture_text, entry, min(pulses) * 1e9), "mpw_best", figures)
+    assert any(p.startswith(entry.where + " ") for p in problems), problems
+
+
+def test_missing_recovery_is_caught(figures, fixture_text):
+    damaged = libedit.remove_group(fixture_text, pin_group(FLOP, "RESET_B", "CLK", "recovery_rising"))
+    problems = judge(damaged, "no_recovery", figures)
+    assert any("no recovery_rising group" in p for p in problems), problems
+
+
+def test_wrong_next_state_is_caught(figures, fixture_text):
+    damaged = libedit.set_attribute(fixture_text, [("cell", FLOP, None), ("ff", None, None)], "next_state", lambda _: "!D")
+    problems = judge(damaged, "next_state", figures)
+    assert any("next_state" in p for p in problems), problems
+
+
+def test_latch_closing_edge_is_checked(figures, fixture_text):
+    """The latch's constraints belong to its closing (falling) edge of GATE."""
+    damaged = _swap_in_pin(fixture_text, LATCH, "D", "setup_falling", "setup_rising")
+    problems = judge(damaged, "latch_rising", figures, LATCH)
+    assert any("setup_rising the bench does not measure" in p for p in problems), problems
+
+
+# ---------------------------------------------------------------- the bench's own search
+
+def test_search_answer_is_the_boundary(kit_root):
+    """Re-run the setup experiment at the search's answer and just below it: the answer
+    passes the criterion, the failing end fails, and they are RESOLUTION apart."""
+    spec = SEQUENTIAL["redit_dfq_1"]
+    folder = kit.run_dir("test", "seqbench_search")
+    netlist, _ = seqnet.netlist(spec.name, folder / "netlist", "schematic")
+    runner = seqbench.Runner(spec.name, netlist, TYPICAL, 0.01, folder)
+    ex, tm = seqbench.Experiments(seqmodel.model(spec)), seqbench.timing_for(0.05, 0.05)
+    build = ex.setup("D", {}, 0, 0.05, 0.05, tm)
+    found = seqbench.search(build, tm.phase, (-0.1e-9, 0.1e-9), -tm.phase, runner, "setup")
+    assert 0 < found.value - found.failing <= seqbench.RESOLUTION
+    at, below = runner.one(build(found.value), "at"), runner.one(build(found.failing), "below")
+    assert at.right and at.delay <= (1 + seqbench.PUSHOUT) * found.reference.delay
+    assert not below.passes(found.reference)
+    assert found.runs <= seqbench.MAX_RUNS
+
+
+def test_netlist_source_follows_the_library():
+    from redit.layout.library import GENERATORS
+    for name in SEQUENTIAL:
+        assert seqnet.default_source(name) == ("extracted" if name in GENERATORS else "schematic")
+    assert seqnet.default_source("redit_mux2_1") == "extracted"
+
+
+def test_leakage_states_follow_the_kit():
+    """sg13g2_dfrbpq_1 lists 12 states: Q low only while RESET_B is low."""
+    m = seqmodel.model(SEQUENTIAL["redit_dfrq_1"])
+    states = seqmeasure.leakage_states(m)
+    assert len(states) == 12
+    assert all(s == 0 for inputs, s in states if inputs["RESET_B"] == 0)
+
+
+# ---------------------------------------------------------------- our Liberty
+
+@pytest.fixture(scope="session")
+def our_cells(kit_root):
+    liberty = seqcheck.liberty_file(TYPICAL)
+    present = seqcheck.cells_in(liberty)
+    specs = seqcheck.sequential_specs()
+    todo = [specs[n] for n in sorted(specs) if n in present or n in CELLS]
+    figures = seqcheck.measure_for(liberty, [s for s in todo if s.name in present], TYPICAL,
+                                   kit.run_dir("test", "seqbench_ours")) if any(s.name in present for s in todo) else {}
+    return liberty, present, figures
+
+
+@pytest.mark.parametrize("cell", sorted(seqcheck.sequential_specs()))
+def test_our_liberty_agrees_with_bench(our_cells, cell):
+    liberty, present, figures = our_cells
+    if cell not in present:
+        assert cell not in CELLS, f"{cell} is catalogued in CELLS but {liberty.name} has no such cell"
+        assert cell in SEQUENTIAL
+        return
+    problems, found = seqcompare.differences(liberty, seqcheck.sequential_specs()[cell], figures[cell])
+    assert not problems, "\n".join(problems)
+    kinds = {e.kind for e in found}
+    assert kinds >= {"seq_delay", "seq_transition", "constraint", "pulse_width", "clock_energy", "seq_leakage"}, kinds
