@@ -9,6 +9,11 @@ Every goal compares one of our cells with its kit twin like with like:
   kind in doc/cells_vs_kit.md, which `make lib` measures with one bench on both layouts
   extracted by the same Magic run (and tests/test_56_reports.py re-measures with the
   independent bench). Met when none of ours is larger than the kit's.
+- flip-flops and latches (`<cell>.<kind>.typ`, kind: delay, setup, hold, clock_energy,
+  clock_capacitance, leakage): every figure of that kind in doc/cells_vs_kit_sequential.md
+  (redit.char.kitcompare_seq: one bench for ours and the kit cell that does its job, the kit's
+  layout extracted by our Magic run, ours extracted once drawn and its schematic before);
+  `<cell>.area` against that kit cell's LEF SIZE, unmet while our cell has no layout.
 A row whose figure is now met must leave UNMET.md; tests/test_90_unmet.py checks both ways.
 """
 import re
@@ -17,13 +22,14 @@ from functools import lru_cache
 
 from redit import kit
 from redit.catalog import CELLS
-from redit.char import kitcompare, kitref
+from redit.char import kitcompare, kitcompare_seq, kitref
 from redit.char.area import lef_size
 from redit.char.corners import CORNERS, corner as corner_named
 
 UNMET = kit.REPO / "UNMET.md"
 KINDS = ("delay", "energy", "capacitance", "leakage")
 COMMAND = "`make lib && .venv/bin/python -m redit.unmet`"
+SEQ_COMMAND = "`.venv/bin/python -m redit.char.kitcompare_seq && .venv/bin/python -m redit.unmet`"
 
 
 def met(measured, goal) -> bool:
@@ -41,7 +47,9 @@ def excess(ours, kit) -> float:
 
 
 def _figure(parts, unit) -> dict:
-    """parts: [(what, ours, kit)]. The worst is the one most above the kit's."""
+    """parts: [(what, ours, kit)]. The worst is the one most above the kit's; a figure we do
+    not have yet (ours None: no layout) counts as infinitely worse."""
+    parts = [(w, float("inf") if o is None else o, k) for w, o, k in parts]
     measured, goal = tuple(p[1] for p in parts), tuple(p[2] for p in parts)
     what, ours, theirs = max(parts, key=lambda p: (excess(p[1], p[2]), p[0]))
     above = sum(1 for _, o, k in parts if o > k)
@@ -70,9 +78,35 @@ def table_vs_kit(cell, kind, corner):
     return _figure(parts, kitcompare.KINDS[kind][1])
 
 
+def seq_area_vs_kit(cell):
+    """Our LEF SIZE against the kit cell that does the same job; unmet with no layout yet."""
+    twin = kitcompare_seq.TWINS[cell][0]
+    ours, theirs = lef_size(cell), lef_size(twin, kit.kit_file(kitcompare_seq.KIT_LEF))
+    b = round(theirs[0] * theirs[1], 4)
+    return _figure([("LEF SIZE", round(ours[0] * ours[1], 4) if ours else None, b)], "um2")
+
+
+@lru_cache(maxsize=None)
+def _seq_table():
+    return tuple(kitcompare_seq.read_table())
+
+
+def seq_table_vs_kit(cell, kind, corner):
+    """Every figure of `kind` at `corner` for `cell` in the sequential side-by-side table."""
+    name = kitcompare_seq.short(cell)
+    parts = [(f"{r['item']} {r['edge']}" if r["edge"] not in ("mean", "cycle", "capturing edge") else r["item"],
+              r["ours"], r["kit"]) for r in _seq_table() if (r["cell"], r["kind"], r["corner"]) == (name, kind, corner)]
+    if not parts:
+        raise KeyError(f"{kitcompare_seq.TABLE.name} has no {kind} at {corner} for {cell}: "
+                       "run `python -m redit.char.kitcompare_seq`")
+    return _figure(parts, kitcompare_seq.KINDS[kind][1])
+
+
 def describe(figure) -> str:
     """The `measured` column of a row: the worst figure and how many are above the goal."""
     w = figure["worst"]
+    if w["ours"] == float("inf"):
+        return f"no layout yet (no MACRO in our LEF); the kit's {w['kit']:g} {w['unit']}"
     if w["ours"] > 0 and w["kit"] > 0:
         relation = f"ratio {w['ours'] / w['kit']:.3f}"
     else:
@@ -81,9 +115,32 @@ def describe(figure) -> str:
     return text + (f"; {figure['above']} of {figure['count']} above" if figure["count"] > 1 else "")
 
 
+SEQ_KINDS = ("delay", "setup", "hold", "clock_energy", "clock_capacitance", "leakage")
+SEQ_WHAT = {
+    "delay": "clock -> Q (a latch: GATE -> Q, D -> Q), rise and fall, worst data state, 50 ps slew, 10 fF",
+    "setup": "setup of every data pin, rise and fall, worst side state, 10% clock -> Q push-out, 50 ps slews",
+    "hold": "hold of every data pin, rise and fall, worst side state, 10% clock -> Q push-out, 50 ps slews",
+    "clock_energy": "supply energy per clock cycle with the stored value unchanged, mean over data states, 50 ps",
+    "clock_capacitance": "clock pin charge on the capturing edge / VDD, mean over data states, 50 ps",
+    "leakage": "leakage, mean over input and stored states",
+}
+
+
+def _sequential(short_name) -> bool:
+    return "redit_" + short_name in kitcompare_seq.sequential_cells()
+
+
 def goal_text(key) -> str:
     """The `goal` column: what is compared with what."""
     cell, _, rest = key.partition(".")
+    if _sequential(cell):
+        twin = kitcompare_seq.TWINS["redit_" + cell][0]
+        if rest == "area":
+            return f"<= the kit's {twin}: LEF SIZE against LEF SIZE"
+        kind, corner_name = rest.split(".")
+        c = corner_named(corner_name)
+        return (f"<= {twin} extracted by the same Magic run, same bench (ours: "
+                f"{_seq_netlist(cell)}): {SEQ_WHAT[kind]}; {c.name} ({c.process} {c.vdd:.2f} V {c.temp:g} C)")
     twin = f"sg13g2_{cell}"
     if rest == "area":
         return f"<= the kit's {twin}: LEF SIZE against LEF SIZE"
@@ -97,9 +154,20 @@ def goal_text(key) -> str:
             f"{c.name} ({c.process} {c.vdd:.2f} V {c.temp:g} C)")
 
 
+def _seq_netlist(short_name) -> str:
+    rows = {r["netlist"] for r in _seq_table() if r["cell"] == short_name}
+    return ", ".join(sorted(r.removeprefix("ours ") + " netlist" for r in rows)) or "no figures yet"
+
+
 def _figures() -> dict:
     found = {}
-    for cell in sorted(CELLS):
+    for cell in sorted(kitcompare_seq.sequential_cells()):
+        name = kitcompare_seq.short(cell)
+        found[f"{name}.area"] = (lambda cell=cell: seq_area_vs_kit(cell))
+        for kind in SEQ_KINDS:
+            for c in kitcompare_seq.CORNERS:
+                found[f"{name}.{kind}.{c.name}"] = (lambda cell=cell, kind=kind, c=c.name: seq_table_vs_kit(cell, kind, c))
+    for cell in sorted(c for c in CELLS if not CELLS[c].sequential):
         name = kitcompare.short(cell)
         found[f"{name}.area"] = (lambda cell=cell: area_vs_kit(cell))
         for kind in KINDS:
@@ -118,12 +186,13 @@ def figure_text(key) -> str:
     if rest == "area":
         return f"redit_{cell} area (um2)"
     kind, corner_name = rest.split(".")
-    label, unit = kitcompare.KINDS[kind][:2]
+    label, unit = (kitcompare_seq.KINDS if _sequential(cell) else kitcompare.KINDS)[kind][:2]
     return f"redit_{cell} {label} ({unit}), {corner_name}"
 
 
 def row(key, figure) -> str:
-    return f"| `{key}` | {figure_text(key)} | {describe(figure)} | {goal_text(key)} | {COMMAND} |"
+    command = SEQ_COMMAND if _sequential(key.partition(".")[0]) else COMMAND
+    return f"| `{key}` | {figure_text(key)} | {describe(figure)} | {goal_text(key)} | {command} |"
 
 
 def listed_keys():

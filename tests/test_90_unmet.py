@@ -36,8 +36,30 @@ def test_figure_is_listed_exactly_when_unmet(kit_root, key):
 
 
 def test_every_cell_has_an_area_figure():
-    from redit.catalog import CELLS
-    assert {k for k in unmet.FIGURES if k.endswith(".area")} == {c.removeprefix("redit_") + ".area" for c in CELLS}
+    from redit.catalog import CELLS, SEQUENTIAL
+    cells = set(CELLS) | set(SEQUENTIAL)
+    assert {k for k in unmet.FIGURES if k.endswith(".area")} == {c.removeprefix("redit_") + ".area" for c in cells}
+
+
+def test_every_sequential_cell_has_its_figures():
+    """Flip-flops and latches: clock -> Q, setup, hold, clock energy and capacitance, leakage."""
+    from redit.char import kitcompare_seq
+    for cell in kitcompare_seq.sequential_cells():
+        name = cell.removeprefix("redit_")
+        for kind in unmet.SEQ_KINDS:
+            assert f"{name}.{kind}.typ" in unmet.FIGURES, (cell, kind)
+
+
+def test_a_figure_without_a_layout_is_unmet():
+    figure = unmet._figure([("LEF SIZE", None, 48.9888)], "um2")
+    assert figure["met"] is False and figure["met"] == unmet.met(figure["measured"], figure["goal"])
+    assert "no layout" in unmet.describe(figure)
+
+
+def test_a_hold_above_the_kits_is_unmet_even_when_negative():
+    """Setup and hold are costs: a hold of -10 ps is worse than the kit's -50 ps."""
+    figure = unmet._figure([("D rise", -10.0, -50.0), ("D fall", -60.0, -40.0)], "ps")
+    assert figure["met"] is False and figure["above"] == 1 and figure["worst"]["what"] == "D rise"
 
 
 def test_no_row_compares_with_the_kit_liberty():

@@ -104,8 +104,10 @@ def pwl(initial: int, edges, full_ramp: float, vdd: float) -> str:
 
 
 def deck(cell: str, netlist: Path, ports: list, corner, load_pf: float, scenarios: list, outputs: tuple,
-         gear: bool = False, step: float = MAX_STEP) -> str:
-    """One deck, one copy of the cell per scenario, `step` the largest time step. `gear`:
+         gear: bool = False, step: float = MAX_STEP, ties: dict = None) -> str:
+    """One deck, one copy of the cell per scenario, `step` the largest time step; `ties`:
+    pins the experiments do not drive (a kit twin's extra RESET_B), tied to the copy's own
+    supply (1) or ground (0). `gear`:
     Gear integration (currents read at rest: the trapezoidal rule rings on the supply current
     of a settled cell; and a run whose time step collapsed once)."""
     vdd = corner.vdd
@@ -116,6 +118,7 @@ def deck(cell: str, netlist: Path, ports: list, corner, load_pf: float, scenario
     saves, stop = [], 0.0
     for k, sc in enumerate(scenarios):
         nodes = {"VDD": f"s{k}", "VSS": "0"}
+        nodes.update({pin: (f"s{k}" if level else "0") for pin, level in (ties or {}).items()})
         for pin, (initial, edges) in sc.waves.items():
             nodes[pin] = f"i{k}_{pin.lower()}"
             lines.append(f"v{k}_{pin.lower()} {nodes[pin]} 0 {pwl(initial, edges, sc.ramps[pin], vdd)}")
@@ -180,9 +183,9 @@ def _rises(sc: Scenario) -> bool:
 class Runner:
     """Runs scenarios of one cell at one corner, one deck per run, each in its own folder."""
 
-    def __init__(self, cell: str, netlist: Path, corner, load_pf: float, folder: Path, outputs=("Q",)):
+    def __init__(self, cell: str, netlist: Path, corner, load_pf: float, folder: Path, outputs=("Q",), ties=None):
         self.cell, self.netlist, self.corner, self.load = cell, Path(netlist), corner, load_pf
-        self.folder, self.outputs = Path(folder), outputs
+        self.folder, self.outputs, self.ties = Path(folder), outputs, dict(ties or {})
         self.ports = decks.netlist_ports(self.netlist, cell)
         self.runs = 0
 
@@ -192,12 +195,13 @@ class Runner:
         self.runs += 1
         args = (self.cell, self.netlist, self.ports, self.corner, self.load, scenarios, self.outputs)
         try:
-            plot = run.simulate(deck(*args, gear=quiet, step=QUIET_STEP if quiet else MAX_STEP), self.folder / name)[0]
+            plot = run.simulate(deck(*args, gear=quiet, step=QUIET_STEP if quiet else MAX_STEP, ties=self.ties),
+                                self.folder / name)[0]
         except run.BenchError:
             if quiet:
                 raise
             self.runs += 1
-            plot = run.simulate(deck(*args, gear=True), self.folder / (name + "_gear"))[0]
+            plot = run.simulate(deck(*args, gear=True, ties=self.ties), self.folder / (name + "_gear"))[0]
         return [outcome(plot, k, sc, self.corner.vdd) for k, sc in enumerate(scenarios)]
 
     def one(self, scenario: Scenario, name: str) -> Outcome:

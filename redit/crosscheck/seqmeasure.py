@@ -126,14 +126,14 @@ def _async(m, pin):
     return next(a for a in m.asyncs if a.pin == pin)
 
 
-def run_job(spec, netlist: Path, corner, point: Point, folder: Path, job) -> tuple:
-    """(figures {key: value}, runs) of one job."""
+def run_job(spec, netlist: Path, corner, point: Point, folder: Path, job, ties=None) -> tuple:
+    """(figures {key: value}, runs) of one job; `ties`: undriven pins held at a level."""
     kind, args = job
     m = seqmodel.model(spec)
     ex = sb.Experiments(m)
     name = kind + "_" + "_".join(_text(a) for a in args) if args and kind not in ("clock_cycle",) else kind
-    constraint_runner = sb.Runner(spec.name, netlist, corner, point.constraint_load, Path(folder), spec.outputs)
-    arc_runner = sb.Runner(spec.name, netlist, corner, point.load, Path(folder), spec.outputs)
+    constraint_runner = sb.Runner(spec.name, netlist, corner, point.constraint_load, Path(folder), spec.outputs, ties)
+    arc_runner = sb.Runner(spec.name, netlist, corner, point.load, Path(folder), spec.outputs, ties)
     arc_slew, d, c, p = point.arc_slew, point.data_slew, point.clock_slew, point.pulse_slew
     found = {}
 
@@ -240,13 +240,14 @@ def _text(a) -> str:
 
 
 def _worker(args):
-    spec, netlist, corner, point, folder, job = args
-    return job, run_job(spec, netlist, corner, point, folder, job)
+    spec, netlist, corner, point, folder, job, ties = args
+    return job, run_job(spec, netlist, corner, point, folder, job, ties)
 
 
-def measure(specs_and_netlists, corner, point_of, root: Path, what=ALL, sources=None) -> dict:
+def measure(specs_and_netlists, corner, point_of, root: Path, what=ALL, sources=None, ties=None) -> dict:
     """cell -> SeqFigures for [(spec, netlist)] at `corner`; `point_of(spec)` gives each
-    cell's Point; every job of every cell in one pool."""
+    cell's Point, `ties` {cell: {pin: level}} pins no experiment drives; every job of every
+    cell in one pool."""
     root = Path(root)
     tasks = []
     figures = {}
@@ -254,7 +255,8 @@ def measure(specs_and_netlists, corner, point_of, root: Path, what=ALL, sources=
         point = point_of(spec)
         figures[spec.name] = SeqFigures(spec.name, corner, point, (sources or {}).get(spec.name, "?"))
         for job in plan(spec, point, what):
-            tasks.append((spec, netlist, corner, point, root / spec.name / corner.label, job))
+            tasks.append((spec, netlist, corner, point, root / spec.name / corner.label, job,
+                          (ties or {}).get(spec.name)))
     workers = max(1, min(len(tasks), kit.cores()))
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for n, ((spec, *_), (job, (found, runs))) in enumerate(zip(tasks, pool.map(_worker, tasks)), 1):

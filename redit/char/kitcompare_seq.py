@@ -1,0 +1,333 @@
+"""Our flip-flops and latch beside the kit's: doc/cells_vs_kit_sequential.md, one bench for both.
+
+    python -m redit.char.kitcompare_seq [cells]      # measures and rewrites the table's rows
+
+Each redit cell is set beside the kit cell that does its job (TWINS): a pin the kit cell has
+and ours lacks (RESET_B) is tied inactive to the cell's own supply. Both go through one bench,
+redit.crosscheck's sequential bench (seqbench: the criterion "clock -> Q pushed out by 10% or
+wrong value stored", 50 ps slews, 10 fF), on the netlist redit.crosscheck.seqnet gives: the
+kit's layout extracted from its GDS by our Magic run; ours extracted once drawn, its
+hand-written schematic before (the table says which, row by row). Figures:
+- area: LEF SIZE, ours against the kit's LEF (none until our cell is drawn);
+- clock -> Q (a latch: enable -> Q and D -> Q) delay, rise and fall, the worst data state;
+- setup and hold of every data pin, rise and fall of the pin, the worst side state;
+- clock energy per cycle: the supply's energy over one rising and one falling clock edge with
+  the stored value unchanged, the mean over the data states; clock pin capacitance: the
+  clock source's charge on its capturing edge / VDD, the mean over the same states;
+- leakage: the mean over every input and stored state, inputs held high tied to the supply.
+The kit's own typ Liberty figure sits beside it (pre-layout; its leakage the mean over its own
+states, RESET_B included): shown, not compared.
+"""
+import dataclasses
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from redit import kit
+from redit.catalog import CELLS, SEQUENTIAL
+from redit.char.corners import TYPICAL
+
+TABLE = kit.LIB_DIR / "doc" / "cells_vs_kit_sequential.md"
+KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+OUR_LEF = kit.LIB_DIR / "lef" / f"{kit.LIB_NAME}.lef"
+SLEW, LOAD = 0.05, 0.010          # ns, pF: the kit's reference point (SIGNOFF.md)
+CORNERS = (TYPICAL,)
+# our cell -> (kit cell, kit pins we lack, tied to this level)
+TWINS = {
+    "redit_dfq_1": ("sg13g2_dfrbpq_1", {"RESET_B": 1}),
+    "redit_dfrq_1": ("sg13g2_dfrbpq_1", {}),
+    "redit_dlhq_1": ("sg13g2_dlhq_1", {}),
+    "redit_sdfq_1": ("sg13g2_sdfrbpq_1", {"RESET_B": 1}),
+}
+# kind -> (label, unit, digits, factor from the bench's SI figures)
+KINDS = {
+    "area": ("area", "um2", 4, 1.0),
+    "delay": ("delay", "ps", 1, 1e12),
+    "setup": ("setup", "ps", 1, 1e12),
+    "hold": ("hold", "ps", 1, 1e12),
+    "clock_energy": ("clock energy per cycle", "fJ", 2, 1e15),
+    "clock_capacitance": ("clock pin capacitance", "fF", 3, 1e15),
+    "leakage": ("leakage", "pW", 1, 1e12),
+}
+LABELS = {f"{label} {unit}": kind for kind, (label, unit, *_) in KINDS.items()}
+WHAT = ("arcs", "constraints", "energy", "leakage")
+
+
+def sequential_cells() -> dict:
+    found = dict(SEQUENTIAL)
+    found.update({n: s for n, s in CELLS.items() if s.sequential})
+    return found
+
+
+def short(cell: str) -> str:
+    return cell.removeprefix("redit_")
+
+
+def twin_spec(spec):
+    return dataclasses.replace(spec, name=TWINS[spec.name][0])
+
+
+def lef_area(cell: str, lef: Path):
+    """SIZE w x h of MACRO `cell`, or None when the LEF has no such macro."""
+    if not Path(lef).is_file():
+        return None
+    m = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", Path(lef).read_text(), re.M | re.S)
+    size = m and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(1))
+    return float(size.group(1)) * float(size.group(2)) if size else None
+
+
+# ------------------------------------------------------------------ measuring
+
+def measure(cells, root: Path = None, corners=CORNERS) -> dict:
+    """cell -> {"twin", "source", "area": {"ours", "kit"}, "figures": {(kind, item, edge, corner):
+    {"ours", "kit"}}}. A kit twin serving two of our cells with the same pins and ties (none
+    here) would be measured once."""
+    from redit.crosscheck import seqmeasure, seqnet
+    root = Path(root or kit.run_dir("kitcompare_seq"))
+    specs = sequential_cells()
+    point = seqmeasure.Point.everywhere(SLEW, LOAD)
+    runs = {}         # (cell name, inputs, ties) -> (spec, netlist, ties, folder tag)
+    sources = {}
+    for name in cells:
+        spec, twin = specs[name], twin_spec(specs[name])
+        ours, sources[name] = seqnet.netlist(name, root / "netlists" / name)
+        theirs, _ = seqnet.netlist(twin.name, root / "netlists" / twin.name, "kit")
+        tie = TWINS[name][1]
+        runs[(name, spec.inputs, ())] = (spec, ours, {}, name)
+        runs[(twin.name, twin.inputs, tuple(sorted(tie.items())))] = (
+            twin, theirs, tie, twin.name + "".join(f"_{p}{v}" for p, v in sorted(tie.items())))
+    found = {name: {"twin": twin_spec(specs[name]).name, "source": sources[name], "figures": {}} for name in cells}
+    for corner in corners:
+        results = {}
+        for key, (spec, netlist, tie, tag) in runs.items():
+            results[key] = seqmeasure.measure([(spec, netlist)], corner, lambda s: point, root / tag, WHAT,
+                                              ties={spec.name: tie})[spec.name]
+        for name in cells:
+            spec, twin = specs[name], twin_spec(specs[name])
+            sides = {"ours": results[(name, spec.inputs, ())],
+                     "kit": results[(twin.name, twin.inputs, tuple(sorted(TWINS[name][1].items())))]}
+            for who, figures in sides.items():
+                for key, value in figures_of(spec, figures, corner).items():
+                    found[name]["figures"].setdefault(key, {})[who] = value
+    for name in cells:
+        found[name]["area"] = {"ours": lef_area(name, OUR_LEF), "kit": lef_area(found[name]["twin"], kit.kit_file(KIT_LEF))}
+    return found
+
+
+def figures_of(spec, f, corner) -> dict:
+    """The table's figures (table units) from one bench run of one side."""
+    from redit.crosscheck import seqmodel
+    m = seqmodel.model(spec)
+    v = f.values
+    out = {}
+
+    def put(kind, item, edge, value):
+        out[(kind, item, edge, corner.name)] = float(value) * KINDS[kind][3]
+
+    arcs = {}
+    for key, entry in v.items():
+        if key[0] == "arc" and not any(a.pin == key[1] for a in m.asyncs):
+            arcs.setdefault((f"{key[1]}->{m.output}", key[3]), []).append(entry["delay"])
+    for (item, edge), delays in arcs.items():
+        put("delay", item, edge, max(delays))
+    for kind in ("setup", "hold"):
+        worst = {}
+        for key, value in v.items():
+            if key[0] == kind:
+                worst.setdefault((key[1], key[4]), []).append(value)
+        for (pin, edge), values in worst.items():
+            put(kind, pin, edge, max(values))
+    inactive = [k for k in v if k[0] == "clock_energy"
+                and all((a.pin, 1 - a.active) in k[1] for a in m.asyncs)]
+    put("clock_energy", m.clock, "cycle", np.mean([v[k] for k in inactive]))
+    put("clock_capacitance", m.clock, "capturing edge",
+        np.mean([v[("clock_charge", k[1])] for k in inactive]) / corner.vdd)
+    put("leakage", "all states", "mean", np.mean([value for k, value in v.items() if k[0] == "leakage"]))
+    return out
+
+
+def kit_liberty(spec) -> dict:
+    """(kind, item, edge) -> the kit's own typ Liberty at 50 ps / 10 fF, table units."""
+    from redit.crosscheck import libread, seqmodel
+    library = libread.read(kit.kit_file(KIT_LIBERTY))
+    twin = twin_spec(spec)
+    cell = library.named("cell", twin.name)
+    m = seqmodel.model(spec)
+    found = {}
+    out = cell.named("pin", m.output)
+    for t in out.all("timing"):
+        related = t.attrs.get("related_pin")
+        if "when" in t.attrs or any(a.pin == related for a in m.asyncs) or related not in spec.inputs:
+            continue
+        for edge in ("rise", "fall"):
+            found[("delay", f"{related}->{m.output}", edge)] = libread.bilinear(*t.table(f"cell_{edge}"), SLEW, LOAD) * 1e3
+    for pin in m.data:
+        for t in cell.named("pin", pin).all("timing"):
+            kind = t.attrs.get("timing_type", "").split("_")[0]
+            if kind in ("setup", "hold") and "when" not in t.attrs:
+                for edge in ("rise", "fall"):
+                    found[(kind, pin, edge)] = libread.bilinear(*t.table(f"{edge}_constraint"), SLEW, SLEW) * 1e3
+    clock = cell.named("pin", m.clock)
+    power = [g for g in clock.all("internal_power") if "when" not in g.attrs and "related_pin" not in g.attrs]
+    if len(power) == 1:
+        found[("clock_energy", m.clock, "cycle")] = sum(
+            libread.interpolate_1d(*_row(power[0], t), SLEW) for t in ("rise_power", "fall_power")) * 1e3
+    found[("clock_capacitance", m.clock, "capturing edge")] = clock.number(
+        "rise_capacitance" if m.active else "fall_capacitance") * 1e3
+    found[("leakage", "all states", "mean")] = cell.number("cell_leakage_power")
+    return found
+
+
+def _row(group, table):
+    index_1, _, values = group.table(table)
+    return index_1, values.ravel()
+
+
+# ------------------------------------------------------------------ the table
+
+def number(kind, value) -> str:
+    return f"{value:.{KINDS[kind][2]}f}"
+
+
+def relation(kind, ours, kit_value) -> str:
+    """ours/kit of the printed figures when both are positive, else the signed difference."""
+    a, b = float(number(kind, ours)), float(number(kind, kit_value))
+    if a > 0 and b > 0:
+        return f"{a / b:.3f}"
+    return f"{a - b:+.{KINDS[kind][2]}f}"
+
+
+def pair(kind, ours, kit_value) -> str:
+    """`ours / kit (relation)`, bold where ours is worse (larger: every figure here is a cost)."""
+    a, b = number(kind, ours), number(kind, kit_value)
+    text = relation(kind, ours, kit_value)
+    return f"{a} / {b} ({'**' + text + '**' if float(a) > float(b) else text})"
+
+
+ORDER = ("delay", "setup", "hold", "clock_energy", "clock_capacitance", "leakage")
+
+
+def rows(name, measured, corners=CORNERS) -> list:
+    entry = measured[name]
+    spec = sequential_cells()[name]
+    liberty = kit_liberty(spec)
+    cell, twin = short(name), entry["twin"]
+    source = f"ours {entry['source']}"
+    blank = [""] * (len(corners) - 1)
+    lines = []
+    area = entry["area"]
+    if area["ours"] is None:
+        lines.append(_line(cell, twin, source, "area", "LEF SIZE", "", [f"no layout / {number('area', area['kit'])}"] + blank, "-"))
+    else:
+        lines.append(_line(cell, twin, source, "area", "LEF SIZE", "", [pair("area", area["ours"], area["kit"])] + blank, "-"))
+    keys = sorted({k[:3] for k in entry["figures"]}, key=lambda k: (ORDER.index(k[0]), k[1], k[2] != "rise", k[2]))
+    for kind, item, edge in keys:
+        cells_ = [pair(kind, entry["figures"][(kind, item, edge, c.name)]["ours"],
+                       entry["figures"][(kind, item, edge, c.name)]["kit"]) for c in corners]
+        value = liberty.get((kind, item, edge))
+        lines.append(_line(cell, twin, source, kind, item, edge, cells_, number(kind, value) if value is not None else "-"))
+    return lines
+
+
+def _line(cell, twin, source, kind, item, edge, cells_, kit_value):
+    label, unit = KINDS[kind][:2]
+    return "| " + " | ".join([cell, twin, source, f"{label} {unit}", item, edge, *cells_, kit_value]) + " |"
+
+
+def header(corners=CORNERS) -> list:
+    corner_text = ", ".join(f"{c.name} = {c.process} {c.vdd:.2f} V {c.temp:g} C" for c in corners)
+    return [
+        "# Our flip-flops and latch beside the kit's",
+        "",
+        "Generated by `python -m redit.char.kitcompare_seq` with the sequential bench of `redit.crosscheck` "
+        "(its own decks and search). Each row compares redit_<cell> with the kit cell that does its job; a "
+        "kit pin ours lacks (RESET_B) is tied inactive to the cell's own supply.",
+        "",
+        f"One bench for both: input slews {SLEW * 1e3:g} ps (20-80%), load {LOAD * 1e3:g} fF, delays between 50% "
+        f"points; corners: {corner_text}. The kit's layout is extracted from its GDS by our Magic run; ours is "
+        "extracted once drawn and until then its hand-written schematic (column `netlist`): a schematic has no "
+        "wiring capacitance, so its figures flatter ours (on sg13g2_dfrbpq_1 wiring adds about 70 ps of setup).",
+        "",
+        "Each corner column reads `ours / kit (ours/kit)`, the ratio of the printed figures (where one is not "
+        "positive, their signed difference), **bold** where ours is worse (larger); every bold figure is counted "
+        "in a row of UNMET.md.",
+        "- area: the LEF SIZE; `no layout` until our cell is drawn;",
+        "- delay: clock -> Q (a latch: GATE -> Q and D -> Q), rise and fall of Q, the worst data state;",
+        "- setup, hold: every data pin, rise and fall of the pin, the worst side state, the smallest offset "
+        "with Q right and clock -> Q at most 10% above its relaxed value (the same search on both);",
+        "- clock energy per cycle: the supply's energy over one rising and one falling clock edge with the stored "
+        "value unchanged, the mean over the data states; clock pin capacitance: the clock source's charge on its "
+        "capturing (opening) edge / VDD, the same states;",
+        "- leakage: the mean over every input and stored state, inputs held high tied to the cell's supply.",
+        "",
+        "The last column is the kit's own Liberty (typ, 1.20 V 25 C) at 50 ps / 10 fF: a pre-layout figure, its "
+        "leakage the mean over its own states (RESET_B low included), its clock energy the sum of its CLK pin's "
+        "rise and fall power. It is shown, not compared.",
+        "",
+        "| cell | kit twin | netlist | figure | arc / pin | edge | " + " | ".join(c.name for c in corners)
+        + " | kit Liberty typ (pre-layout) |",
+        "|" + "---|" * (7 + len(corners)),
+    ]
+
+
+def write_table(new_rows: dict, path: Path = None, corners=CORNERS) -> Path:
+    """The table with the rows of the cells in `new_rows` replaced, other cells' rows kept."""
+    path = Path(path or TABLE)
+    kept = {}
+    if path.exists():
+        for line in path.read_text().splitlines():
+            m = re.match(r"^\| (\w+) \| (?!kit twin)", line)
+            if m and not line.startswith("|---"):
+                kept.setdefault(m.group(1), []).append(line)
+    kept.update({short(cell): lines for cell, lines in new_rows.items()})
+    lines = header(corners) + [line for name in sorted(kept) for line in kept[name]]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+_PAIR = re.compile(r"^([-\d.]+) / ([-\d.]+) \(\**([-+]?[\d.]+)\**\)$")
+_NO_LAYOUT = re.compile(r"^no layout / ([-\d.]+)$")
+
+
+def read_table(path: Path = None) -> list:
+    """Rows: {"cell", "twin", "netlist", "kind", "item", "edge", "corner", "ours", "kit"} as
+    printed; "ours" is None where our cell has no layout yet."""
+    text = Path(path or TABLE).read_text()
+    lines = [l for l in text.splitlines() if l.startswith("|")]
+    names = [c.strip() for c in lines[0].strip("|").split("|")]
+    found = []
+    for line in lines[2:]:
+        cells_ = dict(zip(names, (c.strip() for c in line.strip("|").split("|"))))
+        kind = LABELS[cells_["figure"]]
+        for corner in (c.name for c in CORNERS):
+            value = cells_.get(corner, "")
+            m, n = _PAIR.match(value), _NO_LAYOUT.match(value)
+            if not (m or n):
+                continue
+            found.append({"cell": cells_["cell"], "twin": cells_["kit twin"], "netlist": cells_["netlist"],
+                          "kind": kind, "item": cells_["arc / pin"], "edge": cells_["edge"],
+                          "corner": None if kind == "area" else corner,
+                          "ours": float(m.group(1)) if m else None, "kit": float((m or n).group(2 if m else 1))})
+    return found
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m redit.char.kitcompare_seq", description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*", help="default: every sequential cell")
+    args = ap.parse_args(argv)
+    cells = args.cells or sorted(sequential_cells())
+    measured = measure(cells)
+    import pickle
+    (kit.run_dir("kitcompare_seq") / "measured.pickle").write_bytes(pickle.dumps(measured))
+    path = write_table({name: rows(name, measured) for name in cells})
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
