@@ -322,8 +322,6 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     cells = args.cells or sorted(sequential_cells())
     measured = measure(cells)
-    import pickle
-    (kit.run_dir("kitcompare_seq") / "measured.pickle").write_bytes(pickle.dumps(measured))
     path = write_table({name: rows(name, measured) for name in cells})
     print(f"wrote {path}")
     return 0
