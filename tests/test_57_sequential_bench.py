@@ -295,3 +295,32 @@ def test_our_liberty_agrees_with_bench(our_cells, cell):
     assert not problems, "\n".join(problems)
     kinds = {e.kind for e in found}
     assert kinds >= {"seq_delay", "seq_transition", "constraint", "pulse_width", "clock_energy", "seq_leakage"}, kinds
+
+
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+@pytest.mark.parametrize("ours,theirs", [("redit_dfrq_1", "sg13g2_dfrbpq_1"), ("redit_dlhq_1", "sg13g2_dlhq_1"),
+                                         ("redit_sdfq_1", "sg13g2_sdfrbpq_1")])
+def test_reader_reads_the_kits_sequential_cells(kit_root, ours, theirs):
+    """The kit's own files, in the structure our Liberty copies: the point is each index's
+    second entry, the state group is read, a constraint's value at that point is the table's
+    entry (parsed apart by tests/libedit.py), a scalar table is its one value."""
+    import dataclasses
+    text = kit.kit_file(KIT_LIBERTY).read_text()
+    library = libread.read(kit.kit_file(KIT_LIBERTY))
+    cell = library.named("cell", theirs)
+    spec = dataclasses.replace(SEQUENTIAL[ours], name=theirs)
+    model = seqmodel.model(spec)
+    assert seqcompare.point_of(library, cell, model) == seqmeasure.Point(0.0966, 0.0234, 0.51636, 0.51636, 0.51636, 0.001)
+    group = libread.state_group(cell)
+    assert group.kind == model.kind and group.attrs[("clocked_on" if model.kind == "ff" else "enable")] == model.clock
+    edge = model.closing
+    timing = next(t for t in cell.named("pin", "D").all("timing") if t.attrs["timing_type"] == f"setup_{edge}")
+    at = {"constrained_pin_transition": 0.51636, "related_pin_transition": 0.51636}
+    path = [("cell", theirs, None), ("pin", "D", None), ("timing", None, {"timing_type": f"setup_{edge}"})]
+    for table in ("rise_constraint", "fall_constraint"):
+        assert libread.lookup(library, timing, table, at) == libedit.table_values(text, path, table)[1, 1]
+    if model.asyncs:
+        power = next(g for g in cell.named("pin", "Q").all("internal_power") if g.attrs["related_pin"] == "RESET_B")
+        assert libread.lookup(library, power, "rise_power", {}) == 0.0

@@ -485,6 +485,21 @@ class Experiments:
         expect = m.q_of_state(forced.state) if forced else m.q(state)
         return Scenario(waves, ramps, expect, None, tm.t2 + tm.phase, window)
 
+    def idle_edge(self, state: dict, slew: float, tm: Timing) -> Scenario:
+        """ff: the opposite of `state` stored at t1, the data moved to `state` while the clock
+        is active, then the clock's idle edge at t1 + phase: the output stays (the kit's clock
+        power states with D != Q). The window holds that edge alone (split at its start)."""
+        m = self.m
+        before = m.with_q(1 - m.q(state))
+        ramps = {m.clock: ramp(slew)}
+        waves = self._base(before, ramps, tm)
+        for p in m.data:
+            if state[p] != before[p]:
+                waves[p] = (before[p], [(tm.t1 + 0.4 * tm.phase, state[p])])
+        waves[m.clock] = self.clock_wave(tm, capture=False)
+        window = (tm.t1 + 0.7 * tm.phase, tm.t1 + 0.75 * tm.phase, tm.t1 + 1.5 * tm.phase)
+        return Scenario(waves, ramps, m.q(before), None, tm.t1 + 1.6 * tm.phase, window)
+
     def quiescent(self, inputs: dict, stored: int, tm: Timing, settle: float) -> Scenario:
         """Every input at `inputs` with `stored` in the cell (a capture sets it, then the
         inputs move); the window is the last 1 ns of a `settle` long rest."""

@@ -15,8 +15,9 @@ What the bench holds the file to (the kit's structure, sg13g2_dfrbpq_1 / dlhq_1 
 - min_pulse_width on the clock (rise_constraint = the high pulse, fall_constraint = the low
   pulse: both for a flip-flop, the transparent one for a latch) and on each asynchronous pin
   (its active pulse), worst over the states;
-- internal power: the clock pin's groups (output still) per edge, the mean over the states
-  a `when` allows; the output's groups per related pin, the mean over states, less
+- internal power: the clock pin's groups per edge with the output still (a flip-flop's idle
+  edge also where the data differs from the output, as the kit lists it), the mean over the
+  states a `when` allows; a table of an edge that moves the output must be zero; the output's groups per related pin, the mean over states, less
   C_load * VDD^2 for a rising output; a table of an edge the bench never sees must be zero;
 - leakage_power per state (inputs and the output's level) and cell_leakage_power, the mean.
 Each figure at the file's own second index entries (no interpolation); constraints and pulses
@@ -340,10 +341,11 @@ class Comparison:
                     self.problems.append(f"{where}: no {table}")
                     continue
                 chosen = [v for (state, edge), v in edges.items() if edge == EDGE_OF[table] and _fits(when, state)]
-                if not chosen:
-                    self.problems.append(f"{where}: no measured state fits")
-                    continue
                 value = libread.lookup(self.library, g, table, {"input_transition_time": self.point.arc_slew})
+                if not chosen:
+                    if value != 0:     # an edge that moves the output belongs to the output's power
+                        self.problems.append(f"{where}: {table} {value:g} in a state the output does not hold")
+                    continue
                 self.number(f"{where} {table}", "clock_energy", value, np.mean(chosen) * PJ,
                             (self.path(m.clock, g), table, (self.point.arc_slew,)))
 

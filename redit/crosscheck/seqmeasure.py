@@ -10,7 +10,8 @@ A point is (clock slew, data slew, load, pulse slew, constraint load); the figur
   recovery/removal (side: the data pins); edge of the constrained pin;
 - ("pulse", pin, level, state): s, the minimum pulse at `level` (1 high, 0 low);
 - ("clock_energy", state): J per clock cycle drawn from the supply, output still;
-  ("clock_edge_energy", state, edge): its part on the clock's rising / falling edge;
+  ("clock_edge_energy", state, edge): its part on the clock's rising / falling edge; for a
+  flip-flop also its idle edge in the states where the data differs from the output;
   ("clock_charge", state): C drawn from the clock source on its capturing (ff) or opening
   (latch) edge, sign-corrected so that it reads as pin capacitance x VDD;
 - ("leakage", inputs + output level): W, inputs held high counted with the supply.
@@ -216,6 +217,13 @@ def run_job(spec, netlist: Path, corner, point: Point, folder: Path, job, ties=N
             found[("clock_edge_energy", key, "fall")] = fall
             # the clock source's charge on its capturing (ff) or opening (latch) edge
             found[("clock_charge", key)] = out.parts[m.clock][1] * (1 if m.active else -1)
+        if m.kind == "ff":      # the idle edge with the data already moved away from the output
+            scenarios = [ex.idle_edge(state, arc_slew, tm) for state in args]
+            for state, sc, out in zip(args, scenarios, arc_runner.run(scenarios, name + "_idle")):
+                if not out.right:
+                    raise sb.SearchError(f"{spec.name} idle clock edge {state}: the output did not hold {sc.expect}")
+                levels = {**state, **m.inactive(), m.output: sc.expect}
+                found[("clock_edge_energy", literal_set(levels), "fall" if m.active else "rise")] = out.energy_parts[1]
         return found, arc_runner.runs
     if kind == "leakage":
         tm = sb.timing_for(sb.DEFAULT_SLEW)

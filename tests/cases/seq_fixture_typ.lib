@@ -255,6 +255,18 @@ library (redit_seq_fixture) {
         }
       }
       internal_power () {
+        when : "(!D * Q * RESET_B)";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0174234, 0.0182034, 0.0189774" \
+          );
+        }
+      }
+      internal_power () {
         when : "(D * !Q * !RESET_B)";
         rise_power (passive_POWER_3x1) {
           index_1 ("0.0186, 0.0966, 0.174");
@@ -266,6 +278,18 @@ library (redit_seq_fixture) {
           index_1 ("0.0186, 0.0966, 0.174");
           values ( \
           "0.0053611, 0.0061411, 0.0069151" \
+          );
+        }
+      }
+      internal_power () {
+        when : "(D * !Q * RESET_B)";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_POWER_3x1) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          values ( \
+          "0.0087746, 0.0095546, 0.0103286" \
           );
         }
       }
@@ -294,7 +318,7 @@ library (redit_seq_fixture) {
         fall_power (passive_POWER_3x1) {
           index_1 ("0.0186, 0.0966, 0.174");
           values ( \
-          "0.0083812, 0.0091612, 0.0099352" \
+          "0.0099538, 0.0107338, 0.0115078" \
           );
         }
       }
