@@ -12,6 +12,9 @@ from redit.kit import LIB_DIR, LIB_NAME
 DELAY_TEMPLATE = "redit_delay_template"
 POWER_TEMPLATE = "redit_power_template"
 PIN_POWER_TEMPLATE = "redit_pin_power_template"
+# sequential cells only: written into a file's header only when one of its cells uses them
+CONSTRAINT_TEMPLATE = "redit_constraint_template"
+MPW_TEMPLATE = "redit_mpw_template"
 
 
 def liberty_path(corner) -> Path:
@@ -58,8 +61,8 @@ class Writer:
         self.close()
 
 
-def header(w: Writer, corner, slews, loads):
-    w.attr("comment", f"{LIB_NAME}: characterised with ngspice by redit.char", quote=True)
+def header(w: Writer, corner, slews, loads, constraint_slews=None, comment=None):
+    w.attr("comment", comment or f"{LIB_NAME}: characterised with ngspice by redit.char", quote=True)
     w.attr("delay_model", "table_lookup")
     w.line("capacitive_load_unit (1,pf);")
     for name, unit in (("current_unit", "1uA"), ("leakage_power_unit", "1pW"),
@@ -89,6 +92,17 @@ def header(w: Writer, corner, slews, loads):
     w.attr("variable_1", "input_transition_time")
     w.line(f"index_1 ({index_line(slews)});")
     w.close()
+    if constraint_slews:
+        w.open(f"lu_table_template ({CONSTRAINT_TEMPLATE})")
+        w.attr("variable_1", "constrained_pin_transition")
+        w.attr("variable_2", "related_pin_transition")
+        w.line(f"index_1 ({index_line(constraint_slews)});")
+        w.line(f"index_2 ({index_line(constraint_slews)});")
+        w.close()
+        w.open(f"lu_table_template ({MPW_TEMPLATE})")
+        w.attr("variable_1", "constrained_pin_transition")
+        w.line(f"index_1 ({index_line(constraint_slews)});")
+        w.close()
 
 
 def condition(w: Writer, state: dict):
@@ -175,23 +189,57 @@ def cell_blocks(text: str) -> dict:
     return blocks
 
 
-def write(results: list, corner, areas: dict, path: Path = None) -> Path:
+def write(results: list, corner, areas: dict, path: Path = None, blocks: dict = None,
+          constraint_slews=None) -> Path:
     """The Liberty file for `corner`, with the cells in `results` (CornerResults) replaced.
 
     Cells characterised in earlier runs are kept as they are in the existing file, so
     `python -m redit.char <cell>` can be run one cell at a time.
-    `areas` maps cell name -> (area um2, source text).
+    `areas` maps cell name -> (area um2, source text). `blocks` adds cell groups written
+    elsewhere (the sequential cells, redit.char.seqliberty), `constraint_slews` their
+    constraint index.
     """
     path = Path(path or liberty_path(corner))
-    blocks = cell_blocks(path.read_text()) if path.exists() else {}
+    found = cell_blocks(path.read_text()) if path.exists() else {}
     for result in results:
         w = Writer()
         w.depth = 1
         cell(w, result, *areas[result.spec.name])
-        blocks[result.spec.name] = "\n".join(w.lines)
+        found[result.spec.name] = "\n".join(w.lines)
+    found.update(blocks or {})
+    if results:
+        slews, loads = results[0].slews, results[0].loads
+    else:
+        slews, loads = grid_of(path)
+    return write_blocks(found, corner, slews, loads, path, constraint_slews)
+
+
+def grid_of(path: Path):
+    """(slews, loads) of an existing file's delay template."""
+    from redit.char import libparse
+    template = libparse.parse(path).one("lu_table_template", DELAY_TEMPLATE)
+    return tuple(template.numbers("index_1")[0]), tuple(template.numbers("index_2")[0])
+
+
+def constraint_index_of(text: str):
+    """The constraint slews of a file's header, or None (it has no sequential cells)."""
+    match = re.search(rf"lu_table_template \({CONSTRAINT_TEMPLATE}\) \{{.*?index_1 \(\"([^\"]*)\"\)", text, re.S)
+    return tuple(float(x) for x in match.group(1).split(",")) if match else None
+
+
+def write_blocks(blocks: dict, corner, slews, loads, path: Path, constraint_slews=None, library=None,
+                 comment=None) -> Path:
+    """A Liberty file of cell groups already written; the constraint and pulse-width
+    templates go in the header only if a group uses them (so a file of gates alone reads
+    as it always did)."""
+    uses = any(CONSTRAINT_TEMPLATE in text or MPW_TEMPLATE in text for text in blocks.values())
+    if uses and not constraint_slews:
+        constraint_slews = constraint_index_of(path.read_text()) if path.exists() else None
+        if not constraint_slews:
+            raise ValueError(f"{path}: sequential cell groups but no constraint index given")
     w = Writer()
-    w.open(f"library ({corner.library})")
-    header(w, corner, results[0].slews, results[0].loads)
+    w.open(f"library ({library or corner.library})")
+    header(w, corner, slews, loads, constraint_slews if uses else None, comment)
     w.lines += [blocks[name] for name in sorted(blocks)]
     w.close()
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -14,6 +14,8 @@ from redit.kit import cores
 _MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)", re.I | re.M)
 _MEAS_NAME = re.compile(r"^\.meas\s+tran\s+(\w+)", re.I | re.M)
 _FAILED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=?\s*failed", re.I | re.M)
+# how ngspice 45 reports a measurement that found nothing: the card echoed, then "failed!"
+_FAILED_CARD = re.compile(r"^\s*\.meas\S*\s+tran\s+(\w+)\s.*failed!\s*$", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
@@ -44,8 +46,11 @@ def prologue(corner) -> str:
     ]) + "\n"
 
 
-def run(deck: Deck) -> dict:
-    """Run one deck in batch mode; return its .meas results by (lower-case) name."""
+def run(deck: Deck, allow_failed: bool = False) -> dict:
+    """Run one deck in batch mode; return its .meas results by (lower-case) name.
+
+    With allow_failed a measurement that finds no crossing (a flop that never switched in a
+    bisection probe) is returned as None instead of stopping the run."""
     folder = Path(deck.folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(tech() / "ngspice" / ".spiceinit", folder / ".spiceinit")
@@ -56,10 +61,11 @@ def run(deck: Deck) -> dict:
     (folder / "ngspice.out").write_text(done.stdout + "\n--- stderr ---\n" + done.stderr)
     if done.returncode != 0 or "error" in done.stderr.lower() and "fatal" in done.stderr.lower():
         raise SimulationError(f"ngspice failed in {folder} (exit {done.returncode}); see ngspice.out")
-    failed = _FAILED.findall(done.stdout)
-    if failed:
+    failed = [name.lower() for name in _FAILED.findall(done.stdout) + _FAILED_CARD.findall(done.stdout + done.stderr)]
+    if failed and not allow_failed:
         raise SimulationError(f"{folder}: measurements failed: {failed[:8]}; see ngspice.out")
     values = {name.lower(): float(value) for name, value in _MEASURE.findall(done.stdout)}
+    values.update({name: None for name in failed})
     # ngspice can exit 0 after an error that skips the analysis; every .meas must report
     missing = [name for name in _MEAS_NAME.findall(deck.text) if name.lower() not in values]
     if missing:
@@ -68,8 +74,8 @@ def run(deck: Deck) -> dict:
 
 
 def _run_indexed(job):
-    index, deck = job
-    return index, run(deck)
+    index, deck, allow_failed = job
+    return index, run(deck, allow_failed)
 
 
 def pool_size(jobs: int) -> int:
@@ -77,17 +83,18 @@ def pool_size(jobs: int) -> int:
     return max(1, min(jobs, cores()))
 
 
-def run_all(decks, report=None) -> list:
+def run_all(decks, report=None, allow_failed=()) -> list:
     """Run decks in a pool sized from this machine's cores; results in deck order.
 
-    `report(done, total, deck)` is called as each deck finishes (progress).
+    `report(done, total, deck)` is called as each deck finishes (progress); decks whose
+    index is in `allow_failed` may have failed measurements (see run).
     """
     decks = list(decks)
     results = [None] * len(decks)
     workers = pool_size(len(decks))
     context = multiprocessing.get_context("spawn" if sys.platform == "darwin" else "fork")
     with context.Pool(workers) as pool:
-        for done, (index, values) in enumerate(pool.imap_unordered(_run_indexed, enumerate(decks)), 1):
+        for done, (index, values) in enumerate(pool.imap_unordered(_run_indexed, ((n, d, n in allow_failed) for n, d in enumerate(decks))), 1):
             results[index] = values
             if report:
                 report(done, len(decks), decks[index])

@@ -1,0 +1,448 @@
+"""Test benches of the flip-flops and latches: many DUTs per deck, each with its own sources.
+
+Every DUT starts from a state set up by a preset (clock pulse with the data at the value to
+be stored, then the clock and the other inputs moved to the state wanted), all with FAST
+edges, ready at READY. What follows is the measurement: a clock edge at a table slew, a
+data edge at a distance from it, a pulse of some width. Thresholds and ramps are the
+combinational bench's (bench.points, bench.ramp_time), so both kinds of table read alike.
+
+Deck builders return (Deck, collect): collect(values) turns the deck's .meas results into
+numbers in Liberty units (ns, pF, pJ, pW).
+"""
+from dataclasses import dataclass
+from pathlib import Path
+
+from redit.char import bench, logic, netlist as netlists
+from redit.char.ngspice import Deck
+from redit.char.seqmodel import Behaviour
+from redit.char.stimulus import FAST, Stimulus
+
+P_LOAD, P_CLOSE, P_CLOCK, P_DATA = 0.2e-9, 0.7e-9, 1.2e-9, 1.5e-9
+READY = 2.0e-9                  # s: every preset is done (settled at the slow corner)
+SETTLE = bench.SETTLE           # s: after the last ramp of an edge, for the output to settle
+LEAK_SETTLE = 1e-9              # s: after READY, pass 1 of the leakage reads every node
+GLITCH = 0.10                   # fraction of VDD: a held output that moves further has failed
+PUSH_OUT = 0.10                 # a clock-to-output delay 10% over its reference has failed
+
+
+@dataclass
+class Dut:
+    stim: Stimulus
+    load: float                 # pF on the output
+    supply: bool = False        # its own VDD source (energy or leakage measured)
+
+
+def preset(beh: Behaviour, inputs: dict, q: int) -> Stimulus:
+    """Edges that store q and then bring the inputs to `inputs`, done by READY."""
+    if not beh.consistent(inputs, q):
+        raise ValueError(f"{beh.spec.name}: no resting state {inputs} with Q={q}")
+    start = beh.resting(beh.load_inputs(q), 0)
+    stim = Stimulus(dict(start))
+    stim.set(beh.clock, 1, P_LOAD)
+    stim.set(beh.clock, 0, P_CLOSE)
+    if inputs[beh.clock]:
+        stim.set(beh.clock, 1, P_CLOCK)
+    for pin in beh.spec.inputs:
+        if pin != beh.clock:
+            stim.set(pin, inputs[pin], P_DATA)
+    return stim
+
+
+class DeckText:
+    """One deck: the DUTs' instances and sources, then the measurements."""
+
+    def __init__(self, spec, netlist: Path, corner, title: str):
+        self.spec, self.corner, self.vdd = spec, corner, corner.vdd
+        self.ports = netlists.subckt_ports(netlist, spec.name)
+        self.lines = bench.header(title, netlist, corner) + [f"vdd vdd 0 {self.vdd:g}"]
+        self.measures = []
+        self.count = 0
+        p = bench.points()
+        self.mid, self.low, self.high = p.delay * self.vdd, p.low * self.vdd, p.high * self.vdd
+
+    def add(self, dut: Dut) -> str:
+        """Instantiate a DUT; returns its key k (nodes i{k}_{n}, q{k}, source vdd{k})."""
+        k = str(self.count)
+        self.count += 1
+        nodes = {"VDD": f"vdd{k}" if dut.supply else "vdd", "VSS": "0", self.spec.outputs[0]: f"q{k}"}
+        if dut.supply:
+            self.lines.append(f"vdd{k} vdd{k} 0 {self.vdd:g}")
+        for n, pin in enumerate(self.spec.inputs):
+            nodes[pin] = f"i{k}_{n}"
+            self.lines.append(f"v{k}_{n} i{k}_{n} 0 {dut.stim.pwl(pin, self.vdd)}")
+        self.lines.append(bench.instance(k, self.spec.name, self.ports, nodes))
+        self.lines.append(f"c{k} q{k} 0 {dut.load * 1e-12:.6g}")
+        return k
+
+    def node(self, k: str, pin: str) -> str:
+        if pin in self.spec.outputs:
+            return f"q{k}"
+        return f"i{k}_{self.spec.inputs.index(pin)}"
+
+    def source(self, k: str, pin: str) -> str:
+        return f"v{k}_{self.spec.inputs.index(pin)}"
+
+    def delay(self, name, k, pin, pin_dir, out_dir, after):
+        """50% of `pin` (its first `pin_dir` edge after `after`) to 50% of the output."""
+        self.measures.append(
+            f".meas tran {name} trig v({self.node(k, pin)}) val={self.mid:g} {pin_dir}=1 td={after:.9g} "
+            f"targ v(q{k}) val={self.mid:g} {out_dir}=1 td={after:.9g}")
+
+    def transition(self, name, k, out_dir, after):
+        first, last = (self.low, self.high) if out_dir == "rise" else (self.high, self.low)
+        self.measures.append(
+            f".meas tran {name} trig v(q{k}) val={first:g} {out_dir}=1 td={after:.9g} "
+            f"targ v(q{k}) val={last:g} {out_dir}=1 td={after:.9g}")
+
+    def charge(self, name, source, start, end):
+        self.measures.append(f".meas tran {name} integ i({source}) from={start:.9g} to={end:.9g}")
+
+    def at(self, name, k, t):
+        self.measures.append(f".meas tran {name} find v(q{k}) at={t:.9g}")
+
+    def extreme(self, name, k, kind, start, end):
+        self.measures.append(f".meas tran {name} {kind} v(q{k}) from={start:.9g} to={end:.9g}")
+
+    def average(self, name, source, start, end):
+        self.measures.append(f".meas tran {name} avg i({source}) from={start:.9g} to={end:.9g}")
+
+    def deck(self, folder: Path, stop: float, label: str, max_step: float = bench.MAX_STEP) -> Deck:
+        text = "\n".join(self.lines + [bench.tran(bench.Schedule(0, 0, stop), max_step)] + self.measures + [".end", ""])
+        return Deck(Path(folder), text, label)
+
+
+def ramp(slew: float) -> float:
+    return bench.ramp_time(slew)
+
+
+def half_period(slews) -> float:
+    """Time from one measured edge to the next: its slowest ramp plus settling."""
+    return ramp(max(slews)) + SETTLE
+
+
+# ---- clock (or enable) to output: rising_edge tables, and their internal energy ----------
+
+def clocked_arc(beh, netlist, corner, path, slews, loads, folder, label):
+    """CLK->Q (GATE->Q) over clock slew x load with the data path `path` set so that the
+    first clock edge stores 1 and the second stores 0; energy over each rising clock edge
+    (less C*VDD^2 when Q rises) and over the falling one between them (Q still)."""
+    spec, vdd = beh.spec, corner.vdd
+    text = DeckText(spec, netlist, corner, f"{spec.name} {corner.label} {beh.clock}->Q via {path.pin}")
+    half = half_period(slews)
+    t1 = READY + 0.3e-9 + ramp(max(slews)) / 2
+    t2, t3 = t1 + half, t1 + 2 * half
+    data_back = t2 + half / 2
+    stop = t3 + half
+    keys = {}
+    for i, slew in enumerate(slews):
+        r = ramp(slew)
+        for j, load in enumerate(loads):
+            low = beh.resting({**path.side, path.pin: 0}, 0)
+            stim = preset(beh, low, 0)
+            stim.set(path.pin, 1, READY)
+            stim.set(beh.clock, 1, t1, slew)
+            stim.set(beh.clock, 0, t2, slew)
+            stim.set(path.pin, 0, data_back)
+            stim.set(beh.clock, 1, t3, slew)
+            k = text.add(Dut(stim, load, supply=True))
+            keys[(i, j)] = k
+            text.delay(f"dr{k}", k, beh.clock, "rise", "rise", t1 - r)
+            text.transition(f"tr{k}", k, "rise", t1 - r)
+            text.delay(f"df{k}", k, beh.clock, "rise", "fall", t3 - r)
+            text.transition(f"tf{k}", k, "fall", t3 - r)
+            text.charge(f"er{k}", f"vdd{k}", t1 - r / 2, t2 - r / 2)
+            text.charge(f"ec{k}", f"vdd{k}", t2 - r / 2, data_back - ramp(FAST) / 2)
+            text.charge(f"ef{k}", f"vdd{k}", t3 - r / 2, stop)
+
+    def collect(values):
+        derate = bench.points().derate
+        out = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                     "rise_power", "fall_power", "clock_fall")}
+        for i, _ in enumerate(slews):
+            rows = {name: [] for name in out}
+            for j, load in enumerate(loads):
+                k = keys[(i, j)]
+                rows["cell_rise"].append(values[f"dr{k}"] * 1e9)
+                rows["cell_fall"].append(values[f"df{k}"] * 1e9)
+                rows["rise_transition"].append(values[f"tr{k}"] * 1e9 * derate)
+                rows["fall_transition"].append(values[f"tf{k}"] * 1e9 * derate)
+                rows["rise_power"].append((-values[f"er{k}"] * vdd - load * 1e-12 * vdd * vdd) * 1e12)
+                rows["fall_power"].append(-values[f"ef{k}"] * vdd * 1e12)
+                rows["clock_fall"].append(-values[f"ec{k}"] * vdd * 1e12)
+            for name in out:
+                out[name].append(rows[name])
+        return out
+
+    return text.deck(folder, stop, label), collect
+
+
+# ---- clear to output ----------------------------------------------------------------------
+
+def clear_arc(beh, netlist, corner, clock, slews, loads, folder, label):
+    """RESET_B->Q (timing_type clear): Q = 1 stored, the clock held at `clock`, the clear
+    asserted at each slew; delay and transition of Q falling, energy over the edge."""
+    spec, vdd = beh.spec, corner.vdd
+    (pin, active), = beh.clear_active().items()
+    text = DeckText(spec, netlist, corner, f"{spec.name} {corner.label} {pin}->Q, {beh.clock}={clock}")
+    half = half_period(slews)
+    t1 = READY + 0.3e-9 + ramp(max(slews)) / 2
+    stop = t1 + half
+    pin_dir = "rise" if active else "fall"
+    keys = {}
+    for i, slew in enumerate(slews):
+        r = ramp(slew)
+        for j, load in enumerate(loads):
+            stim = preset(beh, beh.resting(beh.load_inputs(1), clock), 1)
+            stim.set(pin, active, t1, slew)
+            k = text.add(Dut(stim, load, supply=True))
+            keys[(i, j)] = k
+            text.delay(f"d{k}", k, pin, pin_dir, "fall", t1 - r)
+            text.transition(f"t{k}", k, "fall", t1 - r)
+            text.charge(f"e{k}", f"vdd{k}", t1 - r / 2, stop)
+
+    def collect(values):
+        derate = bench.points().derate
+        out = {"cell_fall": [], "fall_transition": [], "fall_power": []}
+        for i, _ in enumerate(slews):
+            out["cell_fall"].append([values[f"d{keys[(i, j)]}"] * 1e9 for j, _ in enumerate(loads)])
+            out["fall_transition"].append([values[f"t{keys[(i, j)]}"] * 1e9 * derate for j, _ in enumerate(loads)])
+            out["fall_power"].append([-values[f"e{keys[(i, j)]}"] * vdd * 1e12 for j, _ in enumerate(loads)])
+        return out
+
+    return text.deck(folder, stop, label), collect
+
+
+# ---- latch data to output while transparent -------------------------------------------------
+
+def transparent_arc(beh, netlist, corner, path, slews, loads, folder, label):
+    """D->Q of a latch held open: combinational, positive unate; energy per edge."""
+    spec, vdd = beh.spec, corner.vdd
+    text = DeckText(spec, netlist, corner, f"{spec.name} {corner.label} {path.pin}->Q transparent")
+    half = half_period(slews)
+    t1 = READY + 0.3e-9 + ramp(max(slews)) / 2
+    t2 = t1 + half
+    stop = t2 + half
+    keys = {}
+    for i, slew in enumerate(slews):
+        r = ramp(slew)
+        for j, load in enumerate(loads):
+            stim = preset(beh, beh.resting({**path.side, path.pin: 0}, 1), 0)
+            stim.set(path.pin, 1, t1, slew)
+            stim.set(path.pin, 0, t2, slew)
+            k = text.add(Dut(stim, load, supply=True))
+            keys[(i, j)] = k
+            text.delay(f"dr{k}", k, path.pin, "rise", "rise", t1 - r)
+            text.transition(f"tr{k}", k, "rise", t1 - r)
+            text.delay(f"df{k}", k, path.pin, "fall", "fall", t2 - r)
+            text.transition(f"tf{k}", k, "fall", t2 - r)
+            text.charge(f"er{k}", f"vdd{k}", t1 - r / 2, t2 - r / 2)
+            text.charge(f"ef{k}", f"vdd{k}", t2 - r / 2, stop)
+
+    def collect(values):
+        derate = bench.points().derate
+        out = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                     "rise_power", "fall_power")}
+        for i, _ in enumerate(slews):
+            rows = {name: [] for name in out}
+            for j, load in enumerate(loads):
+                k = keys[(i, j)]
+                rows["cell_rise"].append(values[f"dr{k}"] * 1e9)
+                rows["cell_fall"].append(values[f"df{k}"] * 1e9)
+                rows["rise_transition"].append(values[f"tr{k}"] * 1e9 * derate)
+                rows["fall_transition"].append(values[f"tf{k}"] * 1e9 * derate)
+                rows["rise_power"].append((-values[f"er{k}"] * vdd - load * 1e-12 * vdd * vdd) * 1e12)
+                rows["fall_power"].append(-values[f"ef{k}"] * vdd * 1e12)
+            for name in out:
+                out[name].append(rows[name])
+        return out
+
+    return text.deck(folder, stop, label), collect
+
+
+# ---- input pins: energy with the output still, capacitance, leakage ---------------------------
+
+def still_states(beh):
+    """(pin, others, q, q_in_when) for every input toggle (0 -> 1 -> 0) that leaves Q where it is.
+
+    Q is part of the state (and of the `when`) only for pins whose toggle moves Q in some
+    state (the clock, the clear); for the data pins no toggle moves Q, so Q is left at the
+    first value the other inputs allow and the condition names the inputs alone."""
+    found = []
+    for pin in beh.spec.inputs:
+        others = [p for p in beh.spec.inputs if p != pin]
+        rows, moves = [], False
+        for side in logic.states(others):
+            side = {p: side[p] for p in others}
+            low, high = {**side, pin: 0}, {**side, pin: 1}
+            for q in (0, 1):
+                if not beh.consistent(low, q):
+                    continue
+                up = beh.step(low, high, q)
+                still = up == q and beh.step(high, low, up) == q
+                moves |= not still
+                if still:
+                    rows.append((side, q))
+        if moves:
+            found += [(pin, side, q, True) for side, q in rows]
+        else:
+            seen = set()
+            for side, q in rows:
+                if tuple(side.items()) not in seen:
+                    seen.add(tuple(side.items()))
+                    found.append((pin, side, q, False))
+    return found
+
+
+def pin_power(beh, netlist, corner, slews, load, folder, label):
+    """Supply energy of each still toggle (still_states) at each slew."""
+    spec, vdd = beh.spec, corner.vdd
+    text = DeckText(spec, netlist, corner, f"{spec.name} {corner.label} input-pin power")
+    half = half_period(slews)
+    t1 = READY + 0.3e-9 + ramp(max(slews)) / 2
+    t2 = t1 + half
+    stop = t2 + half
+    rows = still_states(beh)
+    keys = {}
+    for n, (pin, side, q, _) in enumerate(rows):
+        for i, slew in enumerate(slews):
+            r = ramp(slew)
+            stim = preset(beh, {**side, pin: 0}, q)
+            stim.set(pin, 1, t1, slew)
+            stim.set(pin, 0, t2, slew)
+            k = text.add(Dut(stim, load, supply=True))
+            keys[(n, i)] = k
+            text.charge(f"er{k}", f"vdd{k}", t1 - r / 2, t2 - r / 2)
+            text.charge(f"ef{k}", f"vdd{k}", t2 - r / 2, stop)
+
+    def collect(values):
+        out = []
+        for n, (pin, side, q, with_q) in enumerate(rows):
+            energy = {"rise_power": [-values[f"er{keys[(n, i)]}"] * vdd * 1e12 for i, _ in enumerate(slews)],
+                      "fall_power": [-values[f"ef{keys[(n, i)]}"] * vdd * 1e12 for i, _ in enumerate(slews)]}
+            out.append((pin, beh.when(side, q if with_q else None), energy))
+        return out
+
+    return text.deck(folder, stop, label), collect
+
+
+def capacitance(beh, netlist, corner, load, folder, label):
+    """Charge drawn from each input's source over a CAP_SLEW edge, in every resting state."""
+    spec, vdd = beh.spec, corner.vdd
+    text = DeckText(spec, netlist, corner, f"{spec.name} {corner.label} pin capacitance")
+    r = ramp(bench.CAP_SLEW)
+    t1 = READY + 0.3e-9
+    t2 = t1 + r + SETTLE / 2
+    stop = t2 + r + SETTLE / 2
+    rows = []
+    for pin in spec.inputs:
+        others = [p for p in spec.inputs if p != pin]
+        for side in logic.states(others):
+            for q in (0, 1):
+                if beh.consistent({**side, pin: 0}, q):
+                    rows.append((pin, side, q))
+    keys = []
+    for pin, side, q in rows:
+        stim = preset(beh, {**side, pin: 0}, q)
+        stim.set(pin, 1, t1, bench.CAP_SLEW)
+        stim.set(pin, 0, t2, bench.CAP_SLEW)
+        k = text.add(Dut(stim, load))
+        keys.append(k)
+        text.charge(f"qr{k}", text.source(k, pin), t1 - r / 2, t2 - r / 2)
+        text.charge(f"qf{k}", text.source(k, pin), t2 - r / 2, stop)
+
+    def collect(values):
+        caps = {pin: {"rise": [], "fall": []} for pin in spec.inputs}
+        for (pin, _, _), k in zip(rows, keys):
+            caps[pin]["rise"].append(-values[f"qr{k}"] / vdd * 1e12)
+            caps[pin]["fall"].append(values[f"qf{k}"] / vdd * 1e12)
+        return caps
+
+    return text.deck(folder, stop, label, bench.FINE_MAX_STEP), collect
+
+
+def internal_nets(netlist: Path, cell: str) -> list:
+    """Nets inside `.subckt cell` that are not its ports, in the order they first appear."""
+    from redit.views import spice
+    ports = set(netlists.subckt_ports(netlist, cell))
+    found, inside = [], False
+    for line in spice.logical_lines(Path(netlist).read_text()):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if head == ".ends":
+            inside = False
+        if not inside or not words or head[0] in "*.":
+            continue
+        plain = [w for w in words[1:] if "=" not in w]
+        nets = {"x": plain[:-1], "m": plain[:4], "c": plain[:2], "r": plain[:2], "d": plain[:2]}.get(head[0], [])
+        for net in nets:
+            if net not in ports and net not in found and net != "0":
+                found.append(net)
+    return found
+
+
+def leakage(beh, netlist, corner, folder, label):
+    """Supply current in every resting state, as a DC operating point (pass 2) seeded with
+    every node's voltage at the end of a transient that set the state up (pass 1).
+
+    Stacked devices leave nodes that settle for microseconds after a transient (their
+    charge moves by subthreshold current), so a current averaged after the preset still
+    moves 5% between 1 and 4 us; the operating point is the steady state itself. In pass 2
+    the inputs are DC: low ones on ground, high ones on the DUT's own supply, so the gate
+    leakage they draw counts (the kit's convention, as for the gates).
+
+    Returns (deck, collect) for pass 1; collect(values) returns (deck, collect) for pass 2,
+    whose collect gives [(when, pW)]."""
+    spec, vdd = beh.spec, corner.vdd
+    text = DeckText(spec, netlist, corner, f"{spec.name} {corner.label} leakage: states")
+    stop = READY + LEAK_SETTLE
+    rows = beh.states()
+    nets = internal_nets(netlist, spec.name)
+    keys = []
+    for inputs, q in rows:
+        k = text.add(Dut(preset(beh, inputs, q), 0.001))
+        keys.append(k)
+        text.at(f"q{k}", k, stop)
+        for j, net in enumerate(nets):
+            text.measures.append(f".meas tran n{k}_{j} find v(x{k}.{net}) at={stop:.9g}")
+
+    def collect(values):
+        lines = [f"* {spec.name} {corner.label} leakage: operating points", ngspice_prologue(corner),
+                 f".include {Path(netlist).resolve()}"]
+        ports = netlists.subckt_ports(netlist, spec.name)
+        prints = []
+        for (inputs, q), k in zip(rows, keys):
+            nodes = {p: (f"vdd{k}" if inputs[p] else "0") for p in spec.inputs}
+            nodes.update({"VDD": f"vdd{k}", "VSS": "0", spec.outputs[0]: f"q{k}"})
+            lines += [f"vdd{k} vdd{k} 0 {vdd:g}", bench.instance(k, spec.name, ports, nodes)]
+            seeds = [f"v(q{k})={values[f'q{k}']:.6g}"] + [f"v(x{k}.{net})={values[f'n{k}_{j}']:.6g}"
+                                                           for j, net in enumerate(nets)]
+            lines.append(".nodeset " + " ".join(seeds))
+            prints += [f"let l{k} = i(vdd{k})", f"let o{k} = v(q{k})", f"print l{k} o{k}"]
+        lines += [".control", "set num_threads=1", "op"] + prints + [".endc", ".end", ""]
+
+        def finish(op):
+            out = []
+            for (inputs, q), k in zip(rows, keys):
+                level = op[f"o{k}"] / vdd
+                if abs(level - q) > seqconstraint_glitch():
+                    raise ValueError(f"{spec.name} {corner.name}: operating point of state {inputs} Q={q} "
+                                     f"settled at Q={op[f'o{k}']:.3g} V")
+                out.append((beh.when(inputs, q), -op[f"l{k}"] * vdd * 1e12))
+            return out
+
+        return Deck(Path(folder) / "op", "\n".join(lines), f"{label}: operating points"), finish
+
+    return text.deck(Path(folder) / "states", stop + 0.1e-9, f"{label}: states"), collect
+
+
+def ngspice_prologue(corner) -> str:
+    """The shared prologue without its .control block (a DC deck has its own)."""
+    from redit.char.ngspice import prologue
+    return prologue(corner).split(".control")[0]
+
+
+def seqconstraint_glitch() -> float:
+    return GLITCH

@@ -1,0 +1,220 @@
+"""Setup, hold, recovery, removal and minimum pulse width by bisection.
+
+Each constraint point (kind, pin, edge direction, side state, constrained slew, related
+slew) is an `Item`. Its offset x is the time between the 50% points of the two edges, counted
+so that a larger x is always easier (setup: data x before the clock; hold: data x after it;
+recovery: the clear released x before the clock; removal: x after it; pulse: x wide).
+
+Criterion (doc/liberty_conventions.md states it):
+  push-out  (flop setup and hold, recovery, latch setup): the output reaches the value the
+            cell must store, its delay from the clock (latch setup: from the data edge) is
+            at most 10% over the same delay with the offset at the top of the bracket (the
+            data edge far from the clock), and the output ends at that value;
+  held      (latch hold, removal): the output never moves more than 10% of VDD from the value
+            it holds, and ends there;
+  stored    (pulse widths): the output ends at the value the pulse must store (or clear to).
+Round 0 simulates both ends of the bracket; the bottom must fail and the top pass (else the
+run stops, naming the item). Then STEPS bisection rounds, every open item one DUT per round,
+all items of a cell and corner in a few decks that share the pool; the Liberty gets the top
+of the final bracket (the smallest offset seen to pass), so a table never claims less margin
+than was simulated.
+"""
+from dataclasses import dataclass, field
+
+from redit.char import seqbench
+from redit.char.seqbench import DeckText, Dut, READY, preset, ramp
+
+STEPS = 10
+
+
+@dataclass(frozen=True)
+class Item:
+    kind: str           # setup hold recovery removal pulse_high pulse_low clear_pulse
+    pin: str            # constrained pin (the clock itself for pulse_high/low)
+    direction: str      # rise / fall of the constrained pin's edge (pulse: the first edge)
+    side: tuple         # other pins' values, as ((pin, value), ...)
+    slew: float         # ns, constrained pin
+    clock_slew: float   # ns, related pin (the clock); equals slew for pulses
+
+    @property
+    def label(self) -> str:
+        side = " ".join(f"{p}={v}" for p, v in self.side)
+        return f"{self.kind} {self.pin} {self.direction} ({side}) {self.slew:g}/{self.clock_slew:g} ns"
+
+
+@dataclass
+class Search:
+    item: Item
+    lo: float
+    hi: float
+    reference: float = None     # s: the delay at the top of the bracket
+    history: list = field(default_factory=list)   # (x, passed)
+    folder: object = None       # where its probes run
+    owner: tuple = None         # (Behaviour, netlist, corner, result) for the driver
+
+
+def bracket(item: Item) -> tuple:
+    """(lo, hi) in s: wide enough for every corner, scaled with the ramps."""
+    if item.kind.startswith("pulse") or item.kind == "clear_pulse":
+        return 0.0, 0.3e-9 + ramp(item.slew)
+    width = 0.3e-9 + 0.3 * (ramp(item.slew) + ramp(item.clock_slew))
+    return -width, width
+
+
+def span(item: Item) -> float:
+    lo, hi = bracket(item)
+    return max(abs(lo), abs(hi))
+
+
+def items(beh, slews, sides="all") -> list:
+    """Every constraint point of a cell. `slews` index both the constrained and the related
+    pin; pulses use it once. `sides`: "all" sensitising states (the table holds the worst)
+    or "first" (one state per pin and direction, a quicker development run)."""
+    found = []
+    grid = [(s, c) for s in slews for c in slews]
+    for pin in beh.data_pins:
+        states = beh.sensitising(pin)
+        if sides == "first":
+            states = states[:1]
+        for direction in ("rise", "fall"):
+            for side in states:
+                for kind in ("setup", "hold"):
+                    found += [Item(kind, pin, direction, tuple(side.items()), s, c) for s, c in grid]
+    if beh.clear:
+        (pin, active), = beh.clear_active().items()
+        release = "rise" if active == 0 else "fall"
+        if beh.group == "ff":
+            for kind in ("recovery", "removal"):
+                found += [Item(kind, pin, release, (), s, c) for s, c in grid]
+        for clock in (0, 1):
+            found += [Item("clear_pulse", pin, "fall" if active == 0 else "rise", ((beh.clock, clock),), s, s)
+                      for s in slews]
+    found += [Item("pulse_high", beh.clock, "rise", (), s, s) for s in slews]
+    if beh.group == "ff":
+        found += [Item("pulse_low", beh.clock, "fall", (), s, s) for s in slews]
+    return found
+
+
+class Probe:
+    """One DUT of a bisection round: the stimulus of an item at offset x and what it must show."""
+
+    def __init__(self, beh, item: Item, x: float, t_edge: float):
+        self.beh, self.item, self.x, self.t = beh, item, x, t_edge
+        self.stim, self.expect, self.criterion, self.trigger = self._build()
+
+    def _build(self):
+        beh, item, x, t = self.beh, self.item, self.x, self.t
+        clock, pin, side = beh.clock, item.pin, dict(item.side)
+        rise = item.direction == "rise"
+        old, new = (0, 1) if rise else (1, 0)
+        if item.kind in ("setup", "hold"):
+            before = {**side, pin: old}
+            after = {**side, pin: new}
+            if beh.group == "ff":
+                if item.kind == "setup":
+                    stim = preset(beh, beh.resting(before, 0), beh.next(before))
+                    stim.set(pin, new, t - x, item.slew)
+                    stim.set(clock, 1, t, item.clock_slew)
+                    return stim, beh.next(after), "push-out", (clock, "rise", t)
+                stim = preset(beh, beh.resting(after, 0), beh.next(after))
+                stim.set(pin, old, READY)
+                stim.set(clock, 1, t, item.clock_slew)
+                stim.set(pin, new, t + x, item.slew)
+                return stim, beh.next(before), "push-out", (clock, "rise", t)
+            # latch: the closing (falling) edge of the enable
+            stim = preset(beh, beh.resting(before, 1), beh.next(before))
+            if item.kind == "setup":
+                stim.set(pin, new, t - x, item.slew)
+                stim.set(clock, 0, t, item.clock_slew)
+                return stim, beh.next(after), "push-out", (pin, item.direction, t - x)
+            stim.set(clock, 0, t, item.clock_slew)
+            stim.set(pin, new, t + x, item.slew)
+            return stim, beh.next(before), "held", None
+        if item.kind in ("recovery", "removal"):
+            (cpin, active), = beh.clear_active().items()
+            data = beh.load_inputs(1)
+            inputs = {**beh.resting(data, 0), cpin: active}
+            stim = preset(beh, inputs, 0)
+            if item.kind == "recovery":
+                stim.set(cpin, 1 - active, t - x, item.slew)
+                stim.set(clock, 1, t, item.clock_slew)
+                return stim, 1, "push-out", (clock, "rise", t)
+            stim.set(clock, 1, t, item.clock_slew)
+            stim.set(cpin, 1 - active, t + x, item.slew)
+            return stim, 0, "held", None
+        if item.kind == "pulse_high":
+            stim = preset(beh, beh.resting(beh.load_inputs(1), 0), 0)
+            stim.set(clock, 1, t, item.slew)
+            stim.set(clock, 0, t + x, item.slew)
+            return stim, 1, "stored", None
+        if item.kind == "pulse_low":
+            stim = preset(beh, beh.resting(beh.load_inputs(0), 1), 0)
+            stim.state(beh.load_inputs(1), READY)
+            stim.set(clock, 0, t, item.slew)
+            stim.set(clock, 1, t + x, item.slew)
+            return stim, 1, "stored", None
+        if item.kind == "clear_pulse":
+            (cpin, active), = beh.clear_active().items()
+            stim = preset(beh, beh.resting(beh.load_inputs(1), side[clock]), 1)
+            stim.set(cpin, active, t, item.slew)
+            stim.set(cpin, 1 - active, t + x, item.slew)
+            return stim, 0, "stored", None
+        raise ValueError(f"unknown constraint kind {item.kind}")
+
+
+def timing(beh, item: Item, x: float) -> tuple:
+    """(t_edge, stop) for one probe: its earliest measured edge starts LEAD after READY,
+    the run ends SETTLE_AFTER past the end of its last ramp."""
+    provisional = 1e-6
+    measured = [e for e in Probe(beh, item, x, provisional).stim.edges if e.t50 > READY]
+    start = min(e.t50 - ramp(e.slew) / 2 for e in measured) - provisional
+    end = max(e.t50 + ramp(e.slew) / 2 for e in measured) - provisional
+    t = READY + LEAD - start
+    return t, t + end + SETTLE_AFTER
+
+
+def probe_deck(beh, netlist, corner, search: Search, x: float, folder, label, reltol=None):
+    """A deck of one probe: (deck, judge), judge(values) -> (ok, delay s or None): ok holds the
+    level and hold criteria; the push-out test (it needs the search's reference) is left to
+    the caller, given the delay."""
+    item = search.item
+    t, stop = timing(beh, item, x)
+    probe = Probe(beh, item, x, t)
+    text = DeckText(beh.spec, netlist, corner, label)
+    if reltol:
+        text.lines = [line.replace("reltol=1e-5", f"reltol={reltol:g}") for line in text.lines]
+    vdd = corner.vdd
+    k = text.add(Dut(probe.stim, LOAD))
+    text.at(f"v{k}", k, stop - FINAL_BEFORE)
+    if probe.criterion == "push-out":
+        pin, direction, when = probe.trigger
+        out_dir = "rise" if probe.expect else "fall"
+        # nothing moves between READY and the measured edges, so the first crossings after it count
+        text.delay(f"d{k}", k, pin, direction, out_dir, READY)
+    elif probe.criterion == "held":
+        text.extreme(f"m{k}", k, "max" if probe.expect == 0 else "min", t - ramp(item.clock_slew) / 2, stop)
+
+    def judge(values):
+        final = values.get(f"v{k}")
+        level_ok = final is not None and (final >= (1 - GLITCH_END) * vdd if probe.expect
+                                          else final <= GLITCH_END * vdd)
+        delay = None
+        if probe.criterion == "push-out":
+            delay = values.get(f"d{k}")
+            ok = level_ok and delay is not None and delay > 0
+        elif probe.criterion == "held":
+            extreme = values.get(f"m{k}")
+            ok = level_ok and extreme is not None and \
+                (extreme if probe.expect == 0 else vdd - extreme) <= seqbench.GLITCH * vdd
+        else:
+            ok = level_ok
+        return ok, delay
+
+    return text.deck(folder, stop, label), judge
+
+
+LOAD = 0.010          # pF on the output while constraints are measured (the kit's 10 fF reference)
+GLITCH_END = 0.10     # the output's final level within 10% of VDD of the rail it must reach
+FINAL_BEFORE = 0.1e-9 # s: the final level is read this long before the end of the run
+LEAD = 0.2e-9         # s: from READY to the start of a probe's first measured ramp
+SETTLE_AFTER = 3e-9   # s: from the end of a probe's last ramp to the end of its run

@@ -1,0 +1,244 @@
+"""Liberty groups of the flip-flops and latches, in the shape of the kit's own
+(sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_sdfrbpq_1), so OpenSTA and ORFS treat them alike:
+
+  pin (Q):   function "IQ"; rising_edge timing from the clock (non_unate), one group per data
+             path with `when` when there are several (the scan flop: !SCE, SCE) plus an
+             unconditional one with the worst of each entry; `clear` timing from RESET_B
+             (positive_unate, cell_fall and fall_transition only); the latch's D->Q
+             (combinational, positive_unate); internal_power per related pin.
+  clock pin: clock : true; min_pulse_width (rise_constraint = high pulse, fall_constraint =
+             low pulse); internal_power per state with `when` (rise_power 0 in the states
+             where the edge moves Q: the Q arc holds that energy) and an unconditional mean.
+  data pins: setup_/hold_rising (latch: _falling), rise_/fall_constraint over constrained x
+             related pin slew; clear pin: recovery_/removal_rising (rise_constraint) and
+             min_pulse_width (fall_constraint).
+  ff (IQ,IQN) / latch (IQ,IQN) with the catalog's clocked_on/next_state/clear or
+             enable/data_in.
+
+Standalone files (until the cells join the catalog's CELLS):
+    libs.ref/redit_sg13g2/lib/sequential/redit_sg13g2_seq_<corner>.lib
+`merge` copies their cell groups into the library's Liberty files.
+"""
+from pathlib import Path
+
+import numpy as np
+
+from redit.char import liberty, logic
+from redit.char.liberty import (CONSTRAINT_TEMPLATE, DELAY_TEMPLATE, MPW_TEMPLATE, PIN_POWER_TEMPLATE,
+                                POWER_TEMPLATE, Writer, condition, fmt)
+from redit.char.logic import when_string
+from redit.char.sequential import source_text
+from redit.kit import LIB_DIR, LIB_NAME
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+SEQ_DIR = LIB_DIR / "lib" / "sequential"
+
+
+def seq_library(corner) -> str:
+    return f"{LIB_NAME}_seq_{corner.label}"
+
+
+def seq_path(corner) -> Path:
+    return SEQ_DIR / f"{seq_library(corner)}.lib"
+
+
+def worst(tables: list, keys) -> dict:
+    return {k: np.max(np.array([t[k] for t in tables]), axis=0).tolist() for k in keys}
+
+
+def mean(tables: list, keys) -> dict:
+    return {k: np.mean(np.array([t[k] for t in tables]), axis=0).tolist() for k in keys}
+
+
+def timing(w: Writer, related, kind, sense, tables, names, result, when=None, template=DELAY_TEMPLATE):
+    w.open("timing ()")
+    w.attr("related_pin", related, quote=True)
+    condition(w, when or {})
+    if sense:
+        w.attr("timing_sense", sense)
+    w.attr("timing_type", kind)
+    for name in names:
+        w.table(name, template, result.slews, result.loads, tables[name])
+    w.close()
+
+
+def power(w: Writer, related, tables, names, result, when=None):
+    w.open("internal_power ()")
+    w.attr("related_pin", related, quote=True)
+    condition(w, when or {})
+    for name in names:
+        w.table(name, POWER_TEMPLATE, result.slews, result.loads, tables[name])
+    w.close()
+
+
+def constraint(w: Writer, related, kind, tables: dict, slews):
+    """tables: {"rise_constraint": rows, "fall_constraint": rows} (either may be missing)."""
+    w.open("timing ()")
+    w.attr("related_pin", related, quote=True)
+    w.attr("timing_type", kind)
+    for name in ("rise_constraint", "fall_constraint"):
+        if name in tables:
+            w.table(name, CONSTRAINT_TEMPLATE, slews, slews, tables[name])
+    w.close()
+
+
+def pulse_width(w: Writer, pin, rows: dict, slews):
+    w.open("timing ()")
+    w.attr("related_pin", pin, quote=True)
+    w.attr("timing_type", "min_pulse_width")
+    for name in ("rise_constraint", "fall_constraint"):
+        if name in rows:
+            w.table(name, MPW_TEMPLATE, slews, None, [rows[name]])
+    w.close()
+
+
+def pin_power_groups(w: Writer, result, pin):
+    """Energy of the pin toggling: one `when` group per state, an unconditional mean over the
+    states where the output stays put. For the clock, states where its rising edge moves Q
+    get rise_power 0 (the Q arc's internal_power holds that energy) and the fall_power of the
+    state the edge leaves behind."""
+    beh = result.behaviour
+    out = beh.spec.outputs[0]
+    rows = [(when, energy) for p, when, energy in result.pin_power if p == pin]
+    groups = list(rows)
+    if pin == beh.clock:
+        still = {tuple(sorted(when.items())): energy for when, energy in rows}
+        others = [p for p in beh.spec.inputs if p != pin]
+        for inputs, q in ((dict(zip(others, (s[p] for p in others))), q)
+                          for s in logic.states(others) for q in (0, 1)):
+            low = {**inputs, pin: 0}
+            if not beh.consistent(low, q):
+                continue
+            moved = beh.step(low, {**inputs, pin: 1}, q)
+            if moved == q:
+                continue
+            after = tuple(sorted({**inputs, out: moved}.items()))
+            zeros = [0.0] * len(result.slews)
+            groups.append(({**inputs, out: q}, {"rise_power": zeros, "fall_power": still[after]["fall_power"]}))
+    for when, energy in groups:
+        w.open("internal_power ()")
+        condition(w, when)
+        for name in POWER_TABLES:
+            w.table(name, PIN_POWER_TEMPLATE, result.slews, None, [energy[name]])
+        w.close()
+    if rows:
+        w.open("internal_power ()")
+        average = mean([e for _, e in rows], POWER_TABLES)
+        for name in POWER_TABLES:
+            w.table(name, PIN_POWER_TEMPLATE, result.slews, None, [average[name]])
+        w.close()
+
+
+def cell(w: Writer, result, area, area_source):
+    spec, beh = result.spec, result.behaviour
+    out = spec.outputs[0]
+    cs = list(result.constraint_slews)
+    w.open(f"cell ({spec.name})")
+    w.line(f"/* area from {area_source}; characterised on {source_text(result.source)} */")
+    w.attr("area", fmt(area))
+    w.attr("cell_leakage_power", fmt(np.mean([p for _, p in result.leakage])))
+    for when, value in result.leakage:
+        w.open("leakage_power ()")
+        w.attr("value", fmt(value))
+        w.attr("when", when_string(when), quote=True)
+        w.close()
+
+    w.open(f"pin ({out})")
+    w.attr("direction", "output")
+    w.attr("function", spec.functions[out], quote=True)
+    w.attr("min_capacitance", fmt(result.loads[0]))
+    w.attr("max_capacitance", fmt(result.loads[-1]))
+    arcs = result.clock_arcs
+    several = len(arcs) > 1
+    for path, tables in arcs:
+        if several:
+            timing(w, beh.clock, "rising_edge", "non_unate", tables, DELAY_TABLES, result, path.when)
+    timing(w, beh.clock, "rising_edge", "non_unate", worst([t for _, t in arcs], DELAY_TABLES), DELAY_TABLES, result)
+    for path, tables in result.transparent_arcs:
+        timing(w, path.pin, "combinational", "positive_unate", tables, DELAY_TABLES, result,
+               path.when if len(result.transparent_arcs) > 1 else None)
+    if result.clear_arcs:
+        (pin, _), = beh.clear_active().items()
+        timing(w, pin, "clear", "positive_unate", worst([t for _, t in result.clear_arcs], ("cell_fall", "fall_transition")),
+               ("cell_fall", "fall_transition"), result)
+    for path, tables in arcs:
+        if several:
+            power(w, beh.clock, tables, POWER_TABLES, result, path.when)
+    power(w, beh.clock, mean([t for _, t in arcs], POWER_TABLES), POWER_TABLES, result)
+    for path, tables in result.transparent_arcs:
+        power(w, path.pin, tables, POWER_TABLES, result)
+    if result.clear_arcs:
+        power(w, pin, mean([t for _, t in result.clear_arcs], ("fall_power",)), ("fall_power",), result)
+    w.close()
+
+    closing = "falling" if beh.group == "latch" else "rising"
+    for pin in spec.inputs:
+        caps = result.capacitance[pin]
+        w.open(f"pin ({pin})")
+        if pin == beh.clock:
+            w.attr("clock", "true")
+        w.attr("direction", "input")
+        w.attr("max_transition", fmt(result.slews[-1]))
+        w.attr("capacitance", fmt(np.mean(caps["rise"] + caps["fall"])))
+        for edge in ("rise", "fall"):
+            w.attr(f"{edge}_capacitance", fmt(np.mean(caps[edge])))
+            w.line(f"{edge}_capacitance_range ({fmt(min(caps[edge]))}, {fmt(max(caps[edge]))});")
+        for kind in ("setup", "hold"):
+            tables = {f"{d}_constraint": result.constraints[(kind, pin, d)] for d in ("rise", "fall")
+                      if (kind, pin, d) in result.constraints}
+            if tables:
+                constraint(w, beh.clock, f"{kind}_{closing}", tables, cs)
+        for kind in ("recovery", "removal"):
+            tables = {f"{d}_constraint": result.constraints[(kind, pin, d)] for d in ("rise", "fall")
+                      if (kind, pin, d) in result.constraints}
+            if tables:
+                constraint(w, beh.clock, f"{kind}_rising", tables, cs)
+        pulses = {f"{d}_constraint": result.pulses[(pin, d)] for d in ("rise", "fall") if (pin, d) in result.pulses}
+        if pulses:
+            pulse_width(w, pin, pulses, cs)
+        pin_power_groups(w, result, pin)
+        w.close()
+
+    seq = spec.sequential
+    w.open(f"{seq['group']} (IQ,IQN)")
+    keys = ("clocked_on", "next_state", "clear") if seq["group"] == "ff" else ("enable", "data_in", "clear")
+    for key in keys:
+        if seq.get(key):
+            w.attr(key, seq[key], quote=True)
+    w.close()
+    w.close()
+
+
+def cell_text(result, area, area_source) -> str:
+    w = Writer()
+    w.depth = 1
+    cell(w, result, area, area_source)
+    return "\n".join(w.lines)
+
+
+def write(results: list, corner, areas: dict, path: Path = None) -> Path:
+    """The standalone Liberty file of the sequential cells at `corner` (cells of earlier runs kept)."""
+    path = Path(path or seq_path(corner))
+    blocks = liberty.cell_blocks(path.read_text()) if path.exists() else {}
+    for result in results:
+        blocks[result.spec.name] = cell_text(result, *areas[result.spec.name])
+    first = results[0]
+    return liberty.write_blocks(blocks, corner, first.slews, first.loads, path, first.constraint_slews,
+                                seq_library(corner),
+                                f"{LIB_NAME} sequential cells: characterised with ngspice by redit.char --sequential")
+
+
+def merge(corner, cells=None, source: Path = None, target: Path = None) -> Path:
+    """Copy cell groups from the standalone sequential file into the library's file for
+    `corner` (all of them, or `cells`); the constraint templates come along."""
+    source = Path(source or seq_path(corner))
+    target = Path(target or liberty.liberty_path(corner))
+    text = source.read_text()
+    blocks = liberty.cell_blocks(text)
+    missing = [c for c in (cells or []) if c not in blocks]
+    if missing:
+        raise KeyError(f"{source} has no cell {missing}")
+    chosen = {name: block for name, block in blocks.items() if not cells or name in cells}
+    slews = liberty.constraint_index_of(text)
+    return liberty.write([], corner, {}, target, blocks=chosen, constraint_slews=slews)

@@ -1,0 +1,308 @@
+"""Characterise flip-flops and latches: NLDM tables, constraints by bisection, energy, leakage.
+
+    python -m redit.char --sequential [--netlist schematic|extracted] [cells]
+
+The netlist is switchable: `schematic` (the hand-written CDL as SPICE, no parasitics) until
+the layouts exist, `extracted` (Magic, build/pex, as the combinational cells) after. SOURCE
+is the one default every command and test reads; REDIT_SEQ_NETLIST overrides it.
+
+All table decks and every bisection probe of every cell and corner share one ngspice pool;
+the bisection runs in rounds (round 0: both ends of every bracket, then STEPS rounds of one
+probe per open search), each round one pool run, so both cores stay busy to the end.
+"""
+import os
+import sys
+import time
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from redit.char import kitref, netlist as netlists, ngspice, seqbench, seqconstraint
+from redit.char.seqconstraint import Search
+from redit.char.seqmodel import Behaviour
+from redit.kit import run_dir
+
+SOURCES = ("schematic", "extracted")
+# the layouts of the sequential cells do not exist yet: flip to "extracted" when they do
+SOURCE = os.environ.get("REDIT_SEQ_NETLIST", "schematic")
+CONSTRAINT_POINTS = 3     # slews per constraint table axis (3 x 3 tables), see constraint_slews
+SIDES = "first"           # one sensitising state per constrained pin and edge (see seqconstraint.items)
+WIDEN = 3                 # times a bracket whose ends do not fail/pass is doubled before giving up
+
+
+def netlist_path(cell: str, source: str = None) -> Path:
+    source = source or SOURCE
+    if source == "schematic":
+        return netlists.schematic_netlist(cell)
+    if source == "extracted":
+        return netlists.production_netlist(cell)
+    raise ValueError(f"netlist source {source!r}: use one of {SOURCES}")
+
+
+def source_text(source: str) -> str:
+    return {"schematic": "the hand-written schematic (CDL as SPICE, no parasitics)",
+            "extracted": "the Magic-extracted netlist with parasitic capacitances (build/pex)"}[source]
+
+
+@lru_cache(maxsize=None)
+def kit_constraint_index() -> tuple:
+    """The kit's constraint slew index (its CONSTRAINT_4x4 template)."""
+    for template in kitref.kit_library().sub("lu_table_template"):
+        if template.simple.get("variable_1") == "constrained_pin_transition" and template.attribute("index_2"):
+            return tuple(template.numbers("index_1")[0])
+    raise ValueError("kit Liberty has no constraint template")
+
+
+def constraint_slews(points: int = None) -> tuple:
+    """`points` of the kit's constraint index: the smallest ones and the largest, so the range
+    STA sees is the kit's and the common slews (tens to hundreds of ps) keep their points."""
+    index = kit_constraint_index()
+    points = points or CONSTRAINT_POINTS
+    if points >= len(index):
+        return index
+    if points < 2:
+        raise ValueError("a constraint table needs at least 2 slews")
+    return index[:points - 1] + index[-1:]
+
+
+@dataclass
+class SeqResult:
+    spec: object
+    corner: object
+    source: str
+    slews: tuple                     # delay / power table slews (ns)
+    loads: tuple                     # pF
+    constraint_slews: tuple
+    clock_arcs: list = field(default_factory=list)        # (Path, tables) CLK->Q per data path
+    transparent_arcs: list = field(default_factory=list)  # (Path, tables) latch D->Q
+    clear_arcs: list = field(default_factory=list)        # (clock level, tables)
+    pin_power: list = field(default_factory=list)         # (pin, when, {rise_power, fall_power})
+    capacitance: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)           # (when, pW)
+    constraints: dict = field(default_factory=dict)       # (kind, pin, direction) -> [[ns]] constrained x related
+    pulses: dict = field(default_factory=dict)            # (pin, "rise"/"fall") -> [ns] per slew
+    searches: list = field(default_factory=list)
+
+    @property
+    def behaviour(self) -> Behaviour:
+        return Behaviour(self.spec)
+
+
+def _rows(collected: list) -> dict:
+    """Row decks' results (one slew each) stacked into tables."""
+    return {name: [row for part in collected for row in part[name]] for name in collected[0]}
+
+
+def plan_tables(result: SeqResult, netlist: Path, folder: Path) -> list:
+    """[(deck, store)]: every table deck of one cell at one corner; store(values) fills result
+    and may return further jobs (the leakage's second pass) for the next pool run."""
+    beh, corner = result.behaviour, result.corner
+    slews, loads = result.slews, result.loads
+    jobs = []
+
+    def rows_of(kind, build, finish):
+        parts = [None] * len(slews)
+        for i, slew in enumerate(slews):
+            deck, collect = build([slew], folder / f"{kind}_{i}")
+
+            def store(values, i=i, collect=collect):
+                parts[i] = collect(values)
+                if all(p is not None for p in parts):
+                    finish(_rows(parts))
+            jobs.append((deck, store))
+
+    label = f"{beh.spec.name} {corner.name}"
+    # lists filled by position: decks finish in any order, the Liberty must not depend on it
+    result.clock_arcs = [None] * len(beh.paths)
+    result.transparent_arcs = [None] * len(beh.paths) if beh.group == "latch" else []
+    result.clear_arcs = [None, None] if beh.clear else []
+    for n, path in enumerate(beh.paths):
+        rows_of(f"clock_{path.pin}", lambda s, f, path=path: seqbench.clocked_arc(
+            beh, netlist, corner, path, s, loads, f, f"{label} {beh.clock}->Q via {path.pin} slew {s[0]:g}"),
+            lambda t, n=n, path=path: result.clock_arcs.__setitem__(n, (path, t)))
+        if beh.group == "latch":
+            rows_of(f"transparent_{path.pin}", lambda s, f, path=path: seqbench.transparent_arc(
+                beh, netlist, corner, path, s, loads, f, f"{label} {path.pin}->Q slew {s[0]:g}"),
+                lambda t, n=n, path=path: result.transparent_arcs.__setitem__(n, (path, t)))
+    if beh.clear:
+        for clock in (0, 1):
+            rows_of(f"clear_{clock}", lambda s, f, clock=clock: seqbench.clear_arc(
+                beh, netlist, corner, clock, s, loads, f, f"{label} clear {beh.clock}={clock} slew {s[0]:g}"),
+                lambda t, clock=clock: result.clear_arcs.__setitem__(clock, (clock, t)))
+    parts = [None] * len(slews)
+    for i, slew in enumerate(slews):
+        deck, collect = seqbench.pin_power(beh, netlist, corner, [slew], loads[0], folder / f"pin_power_{i}",
+                                           f"{label} input-pin power slew {slew:g}")
+
+        def store(values, i=i, collect=collect):
+            parts[i] = collect(values)
+            if all(p is not None for p in parts):
+                result.pin_power = [(pin, when, {k: [e for part in parts for e in part[n][2][k]] for k in e0})
+                                    for n, (pin, when, e0) in enumerate(parts[0])]
+        jobs.append((deck, store))
+    deck, collect = seqbench.capacitance(beh, netlist, corner, loads[0], folder / "capacitance",
+                                         f"{label} pin capacitance")
+    jobs.append((deck, lambda values, c=collect: setattr(result, "capacitance", c(values))))
+    deck, collect = seqbench.leakage(beh, netlist, corner, folder / "leakage", f"{label} leakage")
+
+    def leakage_pass_2(values, collect=collect):
+        deck, finish = collect(values)
+        return [(deck, lambda op: setattr(result, "leakage", finish(op)))]
+    jobs.append((deck, leakage_pass_2))
+    return jobs
+
+
+def passes(search: Search, verdict) -> bool:
+    ok, delay = verdict
+    if not ok:
+        return False
+    return delay is None or delay <= (1 + seqbench.PUSH_OUT) * search.reference
+
+
+class Quiet:
+    """Progress for the pool: one line per tenth of the decks, not one per deck."""
+
+    def __init__(self, what: str):
+        self.what, self.last = what, -1
+
+    def __call__(self, done, total, deck):
+        step = done * 10 // total
+        if step != self.last:
+            self.last = step
+            print(f"[redit.char] {self.what}: {done}/{total} decks", file=sys.stderr, flush=True)
+
+
+def characterise(cells, corners, source: str = None, root: Path = None, points: int = None,
+                 steps: int = None, sides: str = None) -> dict:
+    """{cell: {corner: SeqResult}} for `cells` (CellSpecs with a sequential group)."""
+    source = source or SOURCE
+    steps = seqconstraint.STEPS if steps is None else steps
+    root = Path(root or run_dir("char", "seq"))
+    cslews = constraint_slews(points)
+    results, jobs, searches = {}, [], []
+    for spec in cells:
+        netlist = netlist_path(spec.name, source)
+        beh = Behaviour(spec)
+        slews, loads = kitref.grid(spec.name)
+        for corner in corners:
+            result = SeqResult(spec, corner, source, tuple(slews), tuple(loads), cslews)
+            results.setdefault(spec.name, {})[corner.name] = result
+            folder = root / spec.name / corner.label
+            jobs += plan_tables(result, netlist, folder)
+            for n, item in enumerate(seqconstraint.items(beh, cslews, sides or SIDES)):
+                search = Search(item, *seqconstraint.bracket(item), folder=folder / "probe" / str(n),
+                                owner=(beh, netlist, corner, result))
+                result.searches.append(search)
+                searches.append(search)
+    start = time.perf_counter()
+    print(f"[redit.char] sequential: {', '.join(s.name for s in cells)} at {', '.join(c.name for c in corners)} "
+          f"on {source}: {len(jobs)} table decks, {len(searches)} constraint searches x ({steps} + 2) probes, "
+          f"{ngspice.pool_size(10 ** 6)} cores", file=sys.stderr, flush=True)
+
+    def probe(search, x, tag):
+        beh, netlist, corner, _ = search.owner
+        return seqconstraint.probe_deck(beh, netlist, corner, search, x, search.folder / tag,
+                                        f"{beh.spec.name} {corner.name} {search.item.label} x={x * 1e12:.1f} ps")
+
+    # round 0: the table decks and both ends of every bracket (widened where they do not hold)
+    open_ends = list(searches)
+    for attempt in range(WIDEN + 1):
+        probes = [(s, s.hi, "top") for s in open_ends] + [(s, s.lo, "bottom") for s in open_ends]
+        built = [probe(s, x, tag) for s, x, tag in probes]
+        table_jobs, jobs = jobs, []
+        decks = [d for d, _ in table_jobs] + [d for d, _ in built]
+        values = ngspice.run_all(decks, Quiet(f"sequential round 0.{attempt}"),
+                                 allow_failed=set(range(len(table_jobs), len(decks))))
+        for (_, store), v in zip(table_jobs, values):
+            jobs += store(v) or []
+        verdicts = [judge(v) for (_, judge), v in zip(built, values[len(table_jobs):])]
+        half = len(open_ends)
+        widen = []
+        for n, search in enumerate(open_ends):
+            top, bottom = verdicts[n], verdicts[half + n]
+            search.reference = top[1]
+            if not top[0] or passes(search, bottom):
+                widen.append(search)
+        if not widen:
+            break
+        if attempt == WIDEN:
+            raise RuntimeError("brackets still not holding after widening: "
+                               + "; ".join(f"{s.owner[0].spec.name} {s.owner[2].name} {s.item.label}" for s in widen[:5]))
+        for search in widen:
+            search.lo, search.hi = 2 * search.lo, 2 * search.hi
+        open_ends = widen
+    for n in range(1, steps + 1):
+        built = [probe(s, (s.lo + s.hi) / 2, "mid") for s in searches]
+        table_jobs, jobs = jobs, []
+        values = ngspice.run_all([d for d, _ in table_jobs] + [d for d, _ in built],
+                                 Quiet(f"sequential round {n}/{steps}"),
+                                 allow_failed=set(range(len(table_jobs), len(table_jobs) + len(built))))
+        for (_, store), v in zip(table_jobs, values):
+            jobs += store(v) or []
+        values = values[len(table_jobs):]
+        for search, (_, judge), v in zip(searches, built, values):
+            x = (search.lo + search.hi) / 2
+            verdict = judge(v)
+            search.history.append((x, passes(search, verdict)))
+            if passes(search, verdict):
+                search.hi = x
+            else:
+                search.lo = x
+    while jobs:    # what the rounds left (no bisection steps asked for)
+        table_jobs, jobs = jobs, []
+        for (_, store), v in zip(table_jobs, ngspice.run_all([d for d, _ in table_jobs])):
+            jobs += store(v) or []
+    for by_corner in results.values():
+        for result in by_corner.values():
+            fill_constraints(result)
+    print(f"[redit.char] sequential: done in {time.perf_counter() - start:.1f} s", file=sys.stderr, flush=True)
+    return results
+
+
+def fill_constraints(result: SeqResult):
+    """Tables from the searches: the top of each final bracket, the worst (largest) over the
+    sensitising states of a pin and edge."""
+    cslews = list(result.constraint_slews)
+    tables, pulses = {}, {}
+    for search in result.searches:
+        item = search.item
+        value = search.hi * 1e9
+        if item.kind in ("pulse_high", "pulse_low", "clear_pulse"):
+            direction = "rise" if item.kind == "pulse_high" else "fall"
+            row = pulses.setdefault((item.pin, direction), [None] * len(cslews))
+            i = cslews.index(item.slew)
+            row[i] = value if row[i] is None else max(row[i], value)
+            continue
+        table = tables.setdefault((item.kind, item.pin, item.direction),
+                                  [[None] * len(cslews) for _ in cslews])
+        i, j = cslews.index(item.slew), cslews.index(item.clock_slew)
+        table[i][j] = value if table[i][j] is None else max(table[i][j], value)
+    result.constraints, result.pulses = tables, pulses
+
+
+def at_reference(table, index_1, index_2, x, y) -> float:
+    from redit.char.tables import bilinear
+    return bilinear(index_1, index_2, table, x, y)
+
+
+def summary(result: SeqResult, slew: float = 0.05, load: float = 0.010) -> dict:
+    """Headline figures at the reference point (50 ps, 10 fF), ns and pJ."""
+    from redit.char.tables import bilinear
+    beh = result.behaviour
+    out = {}
+    for path, t in result.clock_arcs:
+        for name in ("cell_rise", "cell_fall"):
+            out[f"{beh.clock}->Q {name} via {path.pin}"] = bilinear(result.slews, result.loads, t[name], slew, load)
+    cs = result.constraint_slews
+    for (kind, pin, direction), table in sorted(result.constraints.items()):
+        out[f"{kind} {pin} {direction}"] = bilinear(cs, cs, table, slew, slew)
+    for (pin, direction), row in sorted(result.pulses.items()):
+        out[f"min_pulse_width {pin} {'high' if direction == 'rise' else 'low'}"] = float(np.interp(slew, cs, row))
+    clock = [e for pin, when, e in result.pin_power if pin == beh.clock]
+    if clock:
+        per_cycle = [float(np.interp(slew, result.slews, e["rise_power"]) + np.interp(slew, result.slews, e["fall_power"]))
+                     for e in clock]
+        out[f"{beh.clock} energy per cycle, Q still (mean of states)"] = float(np.mean(per_cycle))
+    return out
