@@ -15,6 +15,7 @@ PIN_POWER_TEMPLATE = "redit_pin_power_template"
 # sequential cells only: written into a file's header only when one of its cells uses them
 CONSTRAINT_TEMPLATE = "redit_constraint_template"
 MPW_TEMPLATE = "redit_mpw_template"
+SEQ_PIN_POWER_TEMPLATE = "redit_seq_pin_power_template"   # input-pin power over the constraint slews
 
 
 def liberty_path(corner) -> Path:
@@ -101,6 +102,10 @@ def header(w: Writer, corner, slews, loads, constraint_slews=None, comment=None)
         w.close()
         w.open(f"lu_table_template ({MPW_TEMPLATE})")
         w.attr("variable_1", "constrained_pin_transition")
+        w.line(f"index_1 ({index_line(constraint_slews)});")
+        w.close()
+        w.open(f"power_lut_template ({SEQ_PIN_POWER_TEMPLATE})")
+        w.attr("variable_1", "input_transition_time")
         w.line(f"index_1 ({index_line(constraint_slews)});")
         w.close()
 
@@ -232,7 +237,8 @@ def write_blocks(blocks: dict, corner, slews, loads, path: Path, constraint_slew
     """A Liberty file of cell groups already written; the constraint and pulse-width
     templates go in the header only if a group uses them (so a file of gates alone reads
     as it always did)."""
-    uses = any(CONSTRAINT_TEMPLATE in text or MPW_TEMPLATE in text for text in blocks.values())
+    uses = any(name in text for text in blocks.values()
+               for name in (CONSTRAINT_TEMPLATE, MPW_TEMPLATE, SEQ_PIN_POWER_TEMPLATE))
     if uses and not constraint_slews:
         constraint_slews = constraint_index_of(path.read_text()) if path.exists() else None
         if not constraint_slews:

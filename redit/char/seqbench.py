@@ -325,23 +325,18 @@ def pin_power(beh, netlist, corner, slews, load, folder, label):
     return text.deck(folder, stop, label), collect
 
 
-def capacitance(beh, netlist, corner, load, folder, label):
-    """Charge drawn from each input's source over a CAP_SLEW edge, in every resting state."""
+def capacitance(beh, netlist, corner, pin, load, folder, label):
+    """Charge drawn from `pin`'s source over a CAP_SLEW edge, in each state where its toggle
+    leaves Q where it is (still_states: the states its input-pin power is given for)."""
     spec, vdd = beh.spec, corner.vdd
-    text = DeckText(spec, netlist, corner, f"{spec.name} {corner.label} pin capacitance")
+    text = DeckText(spec, netlist, corner, f"{spec.name} {corner.label} {pin} capacitance")
     r = ramp(bench.CAP_SLEW)
     t1 = READY + 0.3e-9
     t2 = t1 + r + SETTLE / 2
     stop = t2 + r + SETTLE / 2
-    rows = []
-    for pin in spec.inputs:
-        others = [p for p in spec.inputs if p != pin]
-        for side in logic.states(others):
-            for q in (0, 1):
-                if beh.consistent({**side, pin: 0}, q):
-                    rows.append((pin, side, q))
+    rows = [(side, q) for p, side, q, _ in still_states(beh) if p == pin]
     keys = []
-    for pin, side, q in rows:
+    for side, q in rows:
         stim = preset(beh, {**side, pin: 0}, q)
         stim.set(pin, 1, t1, bench.CAP_SLEW)
         stim.set(pin, 0, t2, bench.CAP_SLEW)
@@ -351,11 +346,8 @@ def capacitance(beh, netlist, corner, load, folder, label):
         text.charge(f"qf{k}", text.source(k, pin), t2 - r / 2, stop)
 
     def collect(values):
-        caps = {pin: {"rise": [], "fall": []} for pin in spec.inputs}
-        for (pin, _, _), k in zip(rows, keys):
-            caps[pin]["rise"].append(-values[f"qr{k}"] / vdd * 1e12)
-            caps[pin]["fall"].append(values[f"qf{k}"] / vdd * 1e12)
-        return caps
+        return {"rise": [-values[f"qr{k}"] / vdd * 1e12 for k in keys],
+                "fall": [values[f"qf{k}"] / vdd * 1e12 for k in keys]}
 
     return text.deck(folder, stop, label, bench.FINE_MAX_STEP), collect
 

@@ -24,8 +24,8 @@ from pathlib import Path
 import numpy as np
 
 from redit.char import liberty, logic
-from redit.char.liberty import (CONSTRAINT_TEMPLATE, DELAY_TEMPLATE, MPW_TEMPLATE, PIN_POWER_TEMPLATE,
-                                POWER_TEMPLATE, Writer, condition, fmt)
+from redit.char.liberty import (CONSTRAINT_TEMPLATE, DELAY_TEMPLATE, MPW_TEMPLATE, POWER_TEMPLATE,
+                                SEQ_PIN_POWER_TEMPLATE, Writer, condition, fmt)
 from redit.char.logic import when_string
 from redit.char.sequential import source_text
 from redit.kit import LIB_DIR, LIB_NAME
@@ -114,19 +114,19 @@ def pin_power_groups(w: Writer, result, pin):
             if moved == q:
                 continue
             after = tuple(sorted({**inputs, out: moved}.items()))
-            zeros = [0.0] * len(result.slews)
+            zeros = [0.0] * len(result.power_slews)
             groups.append(({**inputs, out: q}, {"rise_power": zeros, "fall_power": still[after]["fall_power"]}))
     for when, energy in groups:
         w.open("internal_power ()")
         condition(w, when)
         for name in POWER_TABLES:
-            w.table(name, PIN_POWER_TEMPLATE, result.slews, None, [energy[name]])
+            w.table(name, SEQ_PIN_POWER_TEMPLATE, result.power_slews, None, [energy[name]])
         w.close()
     if rows:
         w.open("internal_power ()")
         average = mean([e for _, e in rows], POWER_TABLES)
         for name in POWER_TABLES:
-            w.table(name, PIN_POWER_TEMPLATE, result.slews, None, [average[name]])
+            w.table(name, SEQ_PIN_POWER_TEMPLATE, result.power_slews, None, [average[name]])
         w.close()
 
 

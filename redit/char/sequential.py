@@ -74,7 +74,7 @@ class SeqResult:
     source: str
     slews: tuple                     # delay / power table slews (ns)
     loads: tuple                     # pF
-    constraint_slews: tuple
+    constraint_slews: tuple          # constraint, pulse-width and input-pin power tables
     clock_arcs: list = field(default_factory=list)        # (Path, tables) CLK->Q per data path
     transparent_arcs: list = field(default_factory=list)  # (Path, tables) latch D->Q
     clear_arcs: list = field(default_factory=list)        # (clock level, tables)
@@ -84,6 +84,10 @@ class SeqResult:
     constraints: dict = field(default_factory=dict)       # (kind, pin, direction) -> [[ns]] constrained x related
     pulses: dict = field(default_factory=dict)            # (pin, "rise"/"fall") -> [ns] per slew
     searches: list = field(default_factory=list)
+
+    @property
+    def power_slews(self) -> tuple:
+        return self.constraint_slews
 
     @property
     def behaviour(self) -> Behaviour:
@@ -131,8 +135,9 @@ def plan_tables(result: SeqResult, netlist: Path, folder: Path) -> list:
             rows_of(f"clear_{clock}", lambda s, f, clock=clock: seqbench.clear_arc(
                 beh, netlist, corner, clock, s, loads, f, f"{label} clear {beh.clock}={clock} slew {s[0]:g}"),
                 lambda t, clock=clock: result.clear_arcs.__setitem__(clock, (clock, t)))
-    parts = [None] * len(slews)
-    for i, slew in enumerate(slews):
+    power_slews = result.power_slews
+    parts = [None] * len(power_slews)
+    for i, slew in enumerate(power_slews):
         deck, collect = seqbench.pin_power(beh, netlist, corner, [slew], loads[0], folder / f"pin_power_{i}",
                                            f"{label} input-pin power slew {slew:g}")
 
@@ -142,9 +147,10 @@ def plan_tables(result: SeqResult, netlist: Path, folder: Path) -> list:
                 result.pin_power = [(pin, when, {k: [e for part in parts for e in part[n][2][k]] for k in e0})
                                     for n, (pin, when, e0) in enumerate(parts[0])]
         jobs.append((deck, store))
-    deck, collect = seqbench.capacitance(beh, netlist, corner, loads[0], folder / "capacitance",
-                                         f"{label} pin capacitance")
-    jobs.append((deck, lambda values, c=collect: setattr(result, "capacitance", c(values))))
+    for pin in beh.spec.inputs:
+        deck, collect = seqbench.capacitance(beh, netlist, corner, pin, loads[0], folder / f"capacitance_{pin}",
+                                             f"{label} {pin} capacitance")
+        jobs.append((deck, lambda values, c=collect, pin=pin: result.capacitance.__setitem__(pin, c(values))))
     deck, collect = seqbench.leakage(beh, netlist, corner, folder / "leakage", f"{label} leakage")
 
     def leakage_pass_2(values, collect=collect):
@@ -198,7 +204,7 @@ def characterise(cells, corners, source: str = None, root: Path = None, points: 
                 searches.append(search)
     start = time.perf_counter()
     print(f"[redit.char] sequential: {', '.join(s.name for s in cells)} at {', '.join(c.name for c in corners)} "
-          f"on {source}: {len(jobs)} table decks, {len(searches)} constraint searches x ({steps} + 2) probes, "
+          f"on {source}: {len(jobs)} table decks, {len(searches)} constraint searches x (1 + {steps}) probes, "
           f"{ngspice.pool_size(10 ** 6)} cores", file=sys.stderr, flush=True)
 
     def probe(search, x, tag):
@@ -206,59 +212,82 @@ def characterise(cells, corners, source: str = None, root: Path = None, points: 
         return seqconstraint.probe_deck(beh, netlist, corner, search, x, search.folder / tag,
                                         f"{beh.spec.name} {corner.name} {search.item.label} x={x * 1e12:.1f} ps")
 
-    # round 0: the table decks and both ends of every bracket (widened where they do not hold)
-    open_ends = list(searches)
-    for attempt in range(WIDEN + 1):
-        probes = [(s, s.hi, "top") for s in open_ends] + [(s, s.lo, "bottom") for s in open_ends]
+    pending = jobs
+
+    def pool(what, probes):
+        """Run the pending table decks and one probe per (search, x, tag); [(ok, delay)]."""
+        nonlocal pending
         built = [probe(s, x, tag) for s, x, tag in probes]
-        table_jobs, jobs = jobs, []
-        decks = [d for d, _ in table_jobs] + [d for d, _ in built]
-        values = ngspice.run_all(decks, Quiet(f"sequential round 0.{attempt}"),
-                                 allow_failed=set(range(len(table_jobs), len(decks))))
-        for (_, store), v in zip(table_jobs, values):
-            jobs += store(v) or []
-        verdicts = [judge(v) for (_, judge), v in zip(built, values[len(table_jobs):])]
-        half = len(open_ends)
-        widen = []
-        for n, search in enumerate(open_ends):
-            top, bottom = verdicts[n], verdicts[half + n]
-            search.reference = top[1]
-            if not top[0] or passes(search, bottom):
-                widen.append(search)
-        if not widen:
-            break
-        if attempt == WIDEN:
-            raise RuntimeError("brackets still not holding after widening: "
-                               + "; ".join(f"{s.owner[0].spec.name} {s.owner[2].name} {s.item.label}" for s in widen[:5]))
-        for search in widen:
-            search.lo, search.hi = 2 * search.lo, 2 * search.hi
-        open_ends = widen
-    for n in range(1, steps + 1):
-        built = [probe(s, (s.lo + s.hi) / 2, "mid") for s in searches]
-        table_jobs, jobs = jobs, []
-        values = ngspice.run_all([d for d, _ in table_jobs] + [d for d, _ in built],
-                                 Quiet(f"sequential round {n}/{steps}"),
+        table_jobs, pending = pending, []
+        values = ngspice.run_all([d for d, _ in table_jobs] + [d for d, _ in built], Quiet(what),
                                  allow_failed=set(range(len(table_jobs), len(table_jobs) + len(built))))
         for (_, store), v in zip(table_jobs, values):
-            jobs += store(v) or []
-        values = values[len(table_jobs):]
-        for search, (_, judge), v in zip(searches, built, values):
-            x = (search.lo + search.hi) / 2
-            verdict = judge(v)
-            search.history.append((x, passes(search, verdict)))
-            if passes(search, verdict):
-                search.hi = x
-            else:
-                search.lo = x
-    while jobs:    # what the rounds left (no bisection steps asked for)
-        table_jobs, jobs = jobs, []
+            pending += store(v) or []
+        return [judge(v) for (_, judge), v in zip(built, values[len(table_jobs):])]
+
+    # round 0: the table decks and the top of every bracket: it must pass, and its delay is
+    # the reference of the push-out criterion (the data edge far from the clock)
+    todo = list(searches)
+    for attempt in range(WIDEN + 1):
+        verdicts = pool(f"sequential round 0.{attempt}", [(s, s.hi, "top") for s in todo])
+        failed = []
+        for search, (ok, delay) in zip(todo, verdicts):
+            search.reference = delay
+            if not ok:
+                failed.append(search)
+        if not failed:
+            break
+        if attempt == WIDEN:
+            raise RuntimeError("bracket tops still failing after widening: " + names(failed))
+        for search in failed:
+            search.lo, search.hi = 2 * search.lo, 2 * search.hi
+        todo = failed
+    tops = {id(s): s.hi for s in searches}
+
+    def bisect(group):
+        for n in range(1, steps + 1):
+            verdicts = pool(f"sequential round {n}/{steps}", [(s, (s.lo + s.hi) / 2, "mid") for s in group])
+            for search, verdict in zip(group, verdicts):
+                x = (search.lo + search.hi) / 2
+                passed = passes(search, verdict)
+                search.history.append((x, passed))
+                if passed:
+                    search.hi = x
+                else:
+                    search.lo = x
+
+    bisect(searches)
+    # a search that never saw a failure has not shown that its bracket's bottom fails: check
+    # it now; where it passes, the bracket is widened downwards and the search run again
+    for attempt in range(WIDEN + 1):
+        unchecked = [s for s in searches if all(passed for _, passed in s.history)]
+        if not unchecked:
+            break
+        verdicts = pool(f"sequential bracket bottoms {attempt}", [(s, s.lo, "bottom") for s in unchecked])
+        again = [s for s, v in zip(unchecked, verdicts) if passes(s, v)]
+        for search, verdict in zip(unchecked, verdicts):
+            search.history.append((search.lo, passes(search, verdict)))
+        if not again:
+            break
+        if attempt == WIDEN or any(s.lo >= 0 for s in again):
+            raise RuntimeError("bracket bottoms still passing after widening: " + names(again))
+        for search in again:
+            search.lo, search.hi = 2 * search.lo, tops[id(search)]
+            search.history.clear()
+        bisect(again)
+    while pending:    # what the rounds left (no bisection steps asked for)
+        table_jobs, pending = pending, []
         for (_, store), v in zip(table_jobs, ngspice.run_all([d for d, _ in table_jobs])):
-            jobs += store(v) or []
+            pending += store(v) or []
     for by_corner in results.values():
         for result in by_corner.values():
             fill_constraints(result)
     print(f"[redit.char] sequential: done in {time.perf_counter() - start:.1f} s", file=sys.stderr, flush=True)
     return results
+
+
+def names(searches) -> str:
+    return "; ".join(f"{s.owner[0].spec.name} {s.owner[2].name} {s.item.label}" for s in searches[:5])
 
 
 def fill_constraints(result: SeqResult):
@@ -302,7 +331,8 @@ def summary(result: SeqResult, slew: float = 0.05, load: float = 0.010) -> dict:
         out[f"min_pulse_width {pin} {'high' if direction == 'rise' else 'low'}"] = float(np.interp(slew, cs, row))
     clock = [e for pin, when, e in result.pin_power if pin == beh.clock]
     if clock:
-        per_cycle = [float(np.interp(slew, result.slews, e["rise_power"]) + np.interp(slew, result.slews, e["fall_power"]))
+        per_cycle = [float(np.interp(slew, result.power_slews, e["rise_power"])
+                           + np.interp(slew, result.power_slews, e["fall_power"]))
                      for e in clock]
         out[f"{beh.clock} energy per cycle, Q still (mean of states)"] = float(np.mean(per_cycle))
     return out
