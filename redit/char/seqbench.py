@@ -18,7 +18,10 @@ from redit.char.seqmodel import Behaviour
 from redit.char.stimulus import FAST, Stimulus
 
 P_LOAD, P_CLOSE, P_CLOCK, P_DATA = 0.2e-9, 0.7e-9, 1.2e-9, 1.5e-9
-READY = 2.0e-9                  # s: every preset is done (settled at the slow corner)
+READY = 2.0e-9                  # s: every preset edge is done and the cell's inside settled
+# the output settles later with a large load: at the hot corner Q takes ~3 ns (20-80%) to
+# swing 0.3 pF, so measured edges start this much after READY per pF on the output
+OUTPUT_SETTLE = 20e-9           # s per pF
 SETTLE = bench.SETTLE           # s: after the last ramp of an edge, for the output to settle
 LEAK_SETTLE = 1e-9              # s: after READY, pass 1 of the leakage reads every node
 GLITCH = 0.10                   # fraction of VDD: a held output that moves further has failed
@@ -115,6 +118,11 @@ def ramp(slew: float) -> float:
     return bench.ramp_time(slew)
 
 
+def settled(loads) -> float:
+    """When the measurement may start: READY plus the output's settling for the largest load."""
+    return READY + OUTPUT_SETTLE * max(loads)
+
+
 def half_period(slews) -> float:
     """Time from one measured edge to the next: its slowest ramp plus settling."""
     return ramp(max(slews)) + SETTLE
@@ -129,7 +137,7 @@ def clocked_arc(beh, netlist, corner, path, slews, loads, folder, label):
     spec, vdd = beh.spec, corner.vdd
     text = DeckText(spec, netlist, corner, f"{spec.name} {corner.label} {beh.clock}->Q via {path.pin}")
     half = half_period(slews)
-    t1 = READY + 0.3e-9 + ramp(max(slews)) / 2
+    t1 = settled(loads) + 0.3e-9 + ramp(max(slews)) / 2
     t2, t3 = t1 + half, t1 + 2 * half
     data_back = t2 + half / 2
     stop = t3 + half
@@ -185,7 +193,7 @@ def clear_arc(beh, netlist, corner, clock, slews, loads, folder, label):
     (pin, active), = beh.clear_active().items()
     text = DeckText(spec, netlist, corner, f"{spec.name} {corner.label} {pin}->Q, {beh.clock}={clock}")
     half = half_period(slews)
-    t1 = READY + 0.3e-9 + ramp(max(slews)) / 2
+    t1 = settled(loads) + 0.3e-9 + ramp(max(slews)) / 2
     stop = t1 + half
     pin_dir = "rise" if active else "fall"
     keys = {}
@@ -219,7 +227,7 @@ def transparent_arc(beh, netlist, corner, path, slews, loads, folder, label):
     spec, vdd = beh.spec, corner.vdd
     text = DeckText(spec, netlist, corner, f"{spec.name} {corner.label} {path.pin}->Q transparent")
     half = half_period(slews)
-    t1 = READY + 0.3e-9 + ramp(max(slews)) / 2
+    t1 = settled(loads) + 0.3e-9 + ramp(max(slews)) / 2
     t2 = t1 + half
     stop = t2 + half
     keys = {}
@@ -298,7 +306,7 @@ def pin_power(beh, netlist, corner, slews, load, folder, label):
     spec, vdd = beh.spec, corner.vdd
     text = DeckText(spec, netlist, corner, f"{spec.name} {corner.label} input-pin power")
     half = half_period(slews)
-    t1 = READY + 0.3e-9 + ramp(max(slews)) / 2
+    t1 = settled([load]) + 0.3e-9 + ramp(max(slews)) / 2
     t2 = t1 + half
     stop = t2 + half
     rows = still_states(beh)
@@ -331,7 +339,7 @@ def capacitance(beh, netlist, corner, pin, load, folder, label):
     spec, vdd = beh.spec, corner.vdd
     text = DeckText(spec, netlist, corner, f"{spec.name} {corner.label} {pin} capacitance")
     r = ramp(bench.CAP_SLEW)
-    t1 = READY + 0.3e-9
+    t1 = settled([load]) + 0.3e-9
     t2 = t1 + r + SETTLE / 2
     stop = t2 + r + SETTLE / 2
     rows = [(side, q) for p, side, q, _ in still_states(beh) if p == pin]

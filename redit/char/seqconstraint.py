@@ -169,7 +169,7 @@ def timing(beh, item: Item, x: float) -> tuple:
     measured = [e for e in Probe(beh, item, x, provisional).stim.edges if e.t50 > READY]
     start = min(e.t50 - ramp(e.slew) / 2 for e in measured) - provisional
     end = max(e.t50 + ramp(e.slew) / 2 for e in measured) - provisional
-    t = READY + LEAD - start
+    t = seqbench.settled([LOAD]) + LEAD - start
     return t, t + end + SETTLE_AFTER
 
 
@@ -189,8 +189,9 @@ def probe_deck(beh, netlist, corner, search: Search, x: float, folder, label, re
     if probe.criterion == "push-out":
         pin, direction, when = probe.trigger
         out_dir = "rise" if probe.expect else "fall"
-        # nothing moves between READY and the measured edges, so the first crossings after it count
-        text.delay(f"d{k}", k, pin, direction, out_dir, READY)
+        # nothing moves between the settled preset and the measured edges, so the first
+        # crossings after it count
+        text.delay(f"d{k}", k, pin, direction, out_dir, seqbench.settled([LOAD]))
     elif probe.criterion == "held":
         text.extreme(f"m{k}", k, "max" if probe.expect == 0 else "min", t - ramp(item.clock_slew) / 2, stop)
 

@@ -1,0 +1,348 @@
+"""Sequential cells (issue 8): their Liberty (lib/sequential/ until they join CELLS) in OpenSTA,
+the netlist against the Verilog model on clocked vectors, constraints re-simulated near their
+limits, the Verilog's specify values against the Liberty, and the behaviour model the benches
+are built on.
+
+The netlist is redit.char.sequential.SOURCE: the hand-written schematic until the layouts
+exist, then the Magic-extracted one (REDIT_SEQ_NETLIST overrides it); every simulation test
+here runs on that source, and the committed Liberty must say it was made from it.
+"""
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from redit.catalog import CELLS, SEQUENTIAL
+from redit.char import (libparse, liberty, logic, netlist, seqbench, seqchecks, seqconstraint, seqfunctional,
+                        seqliberty, sequential)
+from redit.char.checks import test_folder
+from redit.char.corners import CORNERS, TYPICAL, corner
+from redit.char.seqmodel import Behaviour
+from redit.kit import kit_file
+from redit.views import verilog
+
+NAMES = sorted(SEQUENTIAL)
+TYP_SLOW = [corner("typ"), corner("slow")]
+
+
+def netlist_of(name):
+    return sequential.netlist_path(name)
+
+
+def run_sta(script_text: str, folder) -> str:
+    script = folder / "sta.tcl"
+    script.write_text(script_text)
+    done = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=folder, capture_output=True, text=True)
+    (folder / "sta.log").write_text(done.stdout + done.stderr)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout + done.stderr
+
+
+# ---- the behaviour model every bench is built on ---------------------------------------------
+
+def test_resting_states_as_the_kit_counts_them():
+    """The kit lists 12 leakage states for dfrbpq_1 and 6 for dlhq_1: a clear forces Q = 0,
+    an open latch Q = D."""
+    counts = {name: len(Behaviour(SEQUENTIAL[name]).states()) for name in NAMES}
+    assert counts == {"redit_dfq_1": 8, "redit_dfrq_1": 12, "redit_dlhq_1": 6, "redit_sdfq_1": 32}
+
+
+def test_data_paths_of_the_scan_flop():
+    paths = {p.pin: p.when for p in Behaviour(SEQUENTIAL["redit_sdfq_1"]).paths}
+    assert paths == {"D": {"SCE": 0}, "SCD": {"SCE": 1}}     # SCE steers; it is no data path
+    assert [p.when for p in Behaviour(SEQUENTIAL["redit_dfq_1"]).paths] == [{}]
+
+
+def test_next_state_clear_and_latch():
+    dfrq, latch = Behaviour(SEQUENTIAL["redit_dfrq_1"]), Behaviour(SEQUENTIAL["redit_dlhq_1"])
+    low = {"CLK": 0, "D": 1, "RESET_B": 1}
+    assert dfrq.step(low, {**low, "CLK": 1}, 0) == 1
+    assert dfrq.step(low, {**low, "CLK": 1, "RESET_B": 0}, 1) == 0
+    assert dfrq.step({**low, "CLK": 1}, low, 1) == 1                  # falling edge: nothing
+    assert latch.step({"D": 0, "GATE": 1}, {"D": 1, "GATE": 1}, 0) == 1
+    assert latch.step({"D": 0, "GATE": 0}, {"D": 1, "GATE": 0}, 0) == 0
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_preset_reaches_every_state(name):
+    """The preset's edges, played through the behaviour, leave each state as asked."""
+    beh = Behaviour(SEQUENTIAL[name])
+    for inputs, q in beh.states():
+        stim = seqbench.preset(beh, inputs, q)
+        state, stored = dict(stim.initial), None
+        for edge in sorted(stim.edges, key=lambda e: e.t50):
+            after = {**state, edge.pin: edge.value}
+            stored = beh.step(state, after, stored)
+            state = after
+        assert state == inputs and stored == q, (inputs, q, state, stored)
+        assert all(e.t50 < seqbench.READY for e in stim.edges)
+
+
+def test_pulse_narrower_than_its_ramp_is_a_triangle():
+    from redit.char.stimulus import Stimulus
+    stim = Stimulus({"A": 0})
+    stim.set("A", 1, 5e-9, 2.5)
+    stim.set("A", 0, 5.5e-9, 2.5)            # 0.5 ns wide, 4.2 ns ramps
+    points = [float(v) for v in re.findall(r"\S+", stim.pwl("A", 1.2)[4:-1])[1::2]]
+    assert max(points) < 1.2 * 0.7 and min(points) >= 0.0
+
+
+# ---- the Liberty files -------------------------------------------------------------------------
+
+@pytest.mark.parametrize("c", CORNERS, ids=[c.name for c in CORNERS])
+def test_liberty_for_every_corner_from_the_switched_netlist(c):
+    text = seqliberty.seq_path(c).read_text()
+    cells = libparse.parse_text(text).one("library").sub("cell")
+    assert sorted(cell.args[0] for cell in cells) == NAMES
+    assert text.count(f"characterised on {sequential.source_text(sequential.SOURCE)}") == len(NAMES), \
+        f"not characterised on {sequential.SOURCE}: run python -m redit.char --sequential"
+
+
+@pytest.mark.parametrize("c", CORNERS, ids=[c.name for c in CORNERS])
+@pytest.mark.parametrize("name", NAMES)
+def test_liberty_groups_as_the_kit_gives_them(name, c):
+    spec, beh = SEQUENTIAL[name], Behaviour(SEQUENTIAL[name])
+    library = libparse.parse(seqliberty.seq_path(c))
+    cell = library.one("cell", name)
+    group = cell.one(spec.sequential["group"], "IQ")
+    keys = {"ff": ("clocked_on", "next_state", "clear"), "latch": ("enable", "data_in", "clear")}[beh.group]
+    assert {k: v for k, v in group.simple.items()} == {k: spec.sequential[k] for k in keys if spec.sequential.get(k)}
+    q = cell.one("pin", "Q")
+    assert q.simple["function"] == "IQ"
+    clock = cell.one("pin", beh.clock)
+    assert clock.simple.get("clock") == "true"
+    timings = q.sub("timing")
+    edge = [t for t in timings if t.simple["timing_type"] == "rising_edge" and "when" not in t.simple]
+    assert len(edge) == 1 and edge[0].simple["related_pin"] == beh.clock and edge[0].simple["timing_sense"] == "non_unate"
+    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        values = np.array(edge[0].one(table).numbers("values"))
+        assert values.shape == (7, 7) and np.all(values > 0)
+    suffix = "falling" if beh.group == "latch" else "rising"
+    for pin in beh.data_pins:
+        kinds = {t.simple["timing_type"]: t for t in cell.one("pin", pin).sub("timing")}
+        for kind in (f"setup_{suffix}", f"hold_{suffix}"):
+            assert kinds[kind].simple["related_pin"] == beh.clock
+            for table in ("rise_constraint", "fall_constraint"):
+                values = np.array(kinds[kind].one(table).numbers("values"))
+                assert values.shape == (len(sequential.constraint_slews()),) * 2 and np.all(np.isfinite(values))
+    widths = [t for t in clock.sub("timing") if t.simple["timing_type"] == "min_pulse_width"]
+    assert len(widths) == 1 and widths[0].sub("rise_constraint")
+    assert bool(widths[0].sub("fall_constraint")) == (beh.group == "ff")
+    if beh.group == "latch":
+        comb = [t for t in timings if t.simple["timing_type"] == "combinational"]
+        assert [(t.simple["related_pin"], t.simple["timing_sense"]) for t in comb] == [("D", "positive_unate")]
+    if beh.clear:
+        clear = [t for t in timings if t.simple["timing_type"] == "clear"]
+        assert len(clear) == 1 and clear[0].simple["timing_sense"] == "positive_unate"
+        assert clear[0].sub("cell_fall") and not clear[0].sub("cell_rise")
+        reset = {t.simple["timing_type"]: t for t in cell.one("pin", "RESET_B").sub("timing")}
+        assert reset["recovery_rising"].sub("rise_constraint") and not reset["recovery_rising"].sub("fall_constraint")
+        assert reset["removal_rising"].sub("rise_constraint")
+        assert reset["min_pulse_width"].sub("fall_constraint") and not reset["min_pulse_width"].sub("rise_constraint")
+    assert len(cell.sub("leakage_power")) == len(beh.states())
+    assert clock.sub("internal_power") and q.sub("internal_power")
+    # the limits STA enforces are the tables' extremes, as for the gates
+    assert float(q.simple["max_capacitance"]) == edge[0].one("cell_rise").numbers("index_2")[0][-1]
+    assert float(library.simple["default_max_transition"]) == edge[0].one("cell_rise").numbers("index_1")[0][-1]
+
+
+@pytest.mark.parametrize("c", CORNERS, ids=[c.name for c in CORNERS])
+def test_opensta_reads_the_liberty_without_a_warning(c, kit_root):
+    folder = test_folder("sequential", "sta_read", c.name)
+    log = run_sta(f"read_liberty {seqliberty.seq_path(c)}\n"
+                  + "".join(f"report_lib_cell {name}\n" for name in NAMES), folder)
+    assert not re.search(r"warning|error", log, re.I), log
+    for name in NAMES:
+        assert f"Cell {name}" in log
+    for arc in ("Reg Clk to Q", "setup", "hold", "width", "recovery", "removal", "Latch En to Q", "Latch D to Q"):
+        assert arc in log, arc
+
+
+TOP = """module seqtop (clk, rst_n, d, sd, se, q0, q1, q2, q3);
+  input clk, rst_n, d, sd, se;
+  output q0, q1, q2, q3;
+  redit_dfq_1 f0 (.CLK(clk), .D(d), .Q(q0));
+  redit_dfrq_1 f1 (.CLK(clk), .D(q0), .RESET_B(rst_n), .Q(q1));
+  redit_sdfq_1 f2 (.CLK(clk), .D(q1), .SCD(sd), .SCE(se), .Q(q2));
+  redit_dlhq_1 l3 (.GATE(clk), .D(q2), .Q(q3));
+endmodule
+"""
+
+
+def test_opensta_times_every_check_of_ours(kit_root):
+    """With the kit's typical Liberty beside ours, as the flow reads them: setup and hold on
+    every data pin, recovery and removal on RESET_B, pulse widths, internal power."""
+    folder = test_folder("sequential", "sta_checks")
+    (folder / "top.v").write_text(TOP)
+    kit = kit_file("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+    pins = ["f0/D", "f1/D", "f2/D", "f2/SCD", "f2/SCE", "l3/D", "f1/RESET_B"]
+    script = [f"read_liberty {kit}", f"read_liberty {seqliberty.seq_path(TYPICAL)}", "read_verilog top.v",
+              "link_design seqtop", "create_clock -name clk -period 5 [get_ports clk]",
+              "set_input_delay 1 -clock clk [get_ports {rst_n d sd se}]",
+              "set_output_delay 1 -clock clk [all_outputs]", "set_input_transition 0.05 [all_inputs]"]
+    for pin in pins:
+        script += [f'puts "REDIT_TO {pin} max"', f"report_checks -path_delay max -to {pin} -digits 4",
+                   f'puts "REDIT_TO {pin} min"', f"report_checks -path_delay min -to {pin} -digits 4"]
+    script += ["report_check_types -min_pulse_width -verbose", "report_power"]
+    log = run_sta("\n".join(script) + "\n", folder)
+    assert not re.search(r"warning|error", log, re.I), log
+    sections = dict(re.findall(r"REDIT_TO (\S+ m..)\n(.*?)(?=REDIT_TO|\Z)", log, re.S))
+    for pin in pins:
+        late, early = sections[f"{pin} max"], sections[f"{pin} min"]
+        if pin.endswith("RESET_B"):
+            assert "library recovery time" in late and "library removal time" in early
+        elif pin.startswith("l3"):
+            assert "positive level-sensitive latch" in late and "library hold time" in early
+        else:
+            assert "library setup time" in late and "library hold time" in early, pin
+    assert "required pulse width (high)" in log
+    assert re.search(r"^Total\s+\S+", log, re.M)
+
+
+def test_merged_into_the_library_file(kit_root):
+    """--merge-sequential: the library file with our flops loads in OpenSTA beside the kit's
+    with no warning; its gates' groups are unchanged and its header gains the templates."""
+    folder = test_folder("sequential", "merge")
+    target = folder / "merged_typ.lib"
+    original = liberty.liberty_path(TYPICAL).read_text()
+    target.write_text(original)
+    seqliberty.merge(TYPICAL, target=target)
+    merged = target.read_text()
+    before, after = liberty.cell_blocks(original), liberty.cell_blocks(merged)
+    assert sorted(after) == sorted(set(before) | set(NAMES))
+    assert all(after[name] == block for name, block in before.items())
+    assert liberty.CONSTRAINT_TEMPLATE in merged and liberty.CONSTRAINT_TEMPLATE not in original
+    kit = kit_file("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+    log = run_sta(f"read_liberty {kit}\nread_liberty {target}\nreport_lib_cell redit_dfrq_1\n", folder)
+    assert not re.search(r"warning|error", log, re.I), log
+
+
+def test_gate_library_untouched_until_the_flops_join():
+    assert not any(spec.sequential for spec in CELLS.values())
+    for c in CORNERS:
+        text = liberty.liberty_path(c).read_text()
+        assert liberty.CONSTRAINT_TEMPLATE not in text and "ff (IQ" not in text
+
+
+# ---- the Verilog view ---------------------------------------------------------------------------
+
+def test_sequential_verilog_is_current():
+    assert verilog.SEQ_VERILOG.read_text() == verilog.seq_library_text(), "run python -m redit.views.verilog --sequential"
+
+
+def test_sequential_verilog_parses_in_icarus():
+    folder = test_folder("sequential", "iverilog")
+    done = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(folder / "seq.vvp"), str(verilog.SEQ_VERILOG)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+
+
+def test_specify_delays_and_limits_come_from_the_liberty():
+    assert seqchecks.verilog_differences(verilog.SEQ_VERILOG, seqliberty.seq_path(TYPICAL), SEQUENTIAL) == []
+
+
+@pytest.mark.parametrize("what", ["setuphold", "recrem", "width", "path"])
+@pytest.mark.parametrize("shift_ps,caught", [(1.0, True), (-1.0, True), (0.4, False)])
+def test_moved_verilog_value(what, shift_ps, caught):
+    """One value 1 ps off is caught; 0.4 ps (inside the view's rounding) is not."""
+    text = verilog.SEQ_VERILOG.read_text()
+    pattern = {"setuphold": r"(\$setuphold\([^,]+, [^,]+, )(-?[0-9.]+)",
+               "recrem": r"(\$recrem\([^,]+, [^,]+, [^,]+, )(-?[0-9.]+)",
+               "width": r"(\$width\([^,]+, )(-?[0-9.]+)",
+               "path": r"(\(posedge CLK => \(Q \+: D\)\) = \()(-?[0-9.]+)"}[what]
+    match = re.search(pattern, text)
+    damaged = text[:match.start(2)] + f"{float(match.group(2)) + shift_ps / 1000:.4f}" + text[match.end(2):]
+    path = test_folder("sequential", "damaged") / f"{what}_{shift_ps}.v"
+    path.write_text(damaged)
+    found = seqchecks.verilog_differences(path, seqliberty.seq_path(TYPICAL), SEQUENTIAL)
+    assert (len(found) == 1) if caught else (found == []), found
+
+
+# ---- the netlist against the model ---------------------------------------------------------------
+
+@pytest.mark.parametrize("c", TYP_SLOW, ids=[c.name for c in TYP_SLOW])
+@pytest.mark.parametrize("name", NAMES)
+def test_netlist_and_verilog_agree_on_clocked_vectors(name, c, kit_root):
+    found = seqfunctional.mismatches(SEQUENTIAL[name], netlist_of(name), verilog.SEQ_VERILOG, c,
+                                     test_folder("sequential", "functional", name, c.name))
+    assert found == [], "\n".join(found[:20])
+
+
+def test_vectors_exercise_what_the_cells_do():
+    """Random data changes in both clock phases, a clear across a clock edge, SCE toggling."""
+    for name in NAMES:
+        initial, events, samples = seqfunctional.events(SEQUENTIAL[name])
+        model = seqfunctional.model_outputs(SEQUENTIAL[name], initial, events, samples)
+        assert None not in model and {0, 1} <= set(model), name
+        assert sum(a != b for a, b in zip(model, model[1:])) >= 8, name
+    _, events, _ = seqfunctional.events(SEQUENTIAL["redit_sdfq_1"])
+    assert len({v for _, p, v in events if p == "SCE"}) == 2
+    _, events, _ = seqfunctional.events(SEQUENTIAL["redit_dfrq_1"])
+    assert sum(1 for _, p, v in events if p == "RESET_B" and v == 0) == 2
+
+
+SWAPS = {"redit_dfq_1": ("CLK", "D"), "redit_dfrq_1": ("D", "RESET_B"), "redit_dlhq_1": ("D", "GATE"),
+         "redit_sdfq_1": ("D", "SCD")}
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_swapped_inputs_are_caught(name, kit_root):
+    folder = test_folder("sequential", "functional", name, "swapped")
+    damaged = netlist.swapped_copy(netlist_of(name), name, *SWAPS[name], folder / f"{name}_swapped.spice")
+    found = seqfunctional.mismatches(SEQUENTIAL[name], damaged, verilog.SEQ_VERILOG, TYPICAL, folder)
+    assert found, f"{name} with {SWAPS[name]} swapped agrees with the model"
+
+
+# ---- constraints near their limits ----------------------------------------------------------------
+
+NEAR = [("redit_dfq_1", "setup", "D", "rise"), ("redit_dfq_1", "setup", "D", "fall"),
+        ("redit_dfq_1", "hold", "D", "rise"), ("redit_dfq_1", "hold", "D", "fall"),
+        ("redit_dfq_1", "pulse_high", "CLK", "rise"), ("redit_dfq_1", "pulse_low", "CLK", "fall"),
+        ("redit_dfrq_1", "setup", "D", "rise"), ("redit_dfrq_1", "hold", "D", "fall"),
+        ("redit_dfrq_1", "recovery", "RESET_B", "rise"), ("redit_dfrq_1", "removal", "RESET_B", "rise"),
+        ("redit_dfrq_1", "clear_pulse", "RESET_B", "fall"),
+        ("redit_dlhq_1", "setup", "D", "rise"), ("redit_dlhq_1", "setup", "D", "fall"),
+        ("redit_dlhq_1", "hold", "D", "rise"), ("redit_dlhq_1", "hold", "D", "fall"),
+        ("redit_dlhq_1", "pulse_high", "GATE", "rise"),
+        ("redit_sdfq_1", "setup", "SCD", "rise"), ("redit_sdfq_1", "hold", "SCD", "fall"),
+        ("redit_sdfq_1", "setup", "SCE", "rise"), ("redit_sdfq_1", "hold", "SCE", "fall")]
+MARGIN = 0.003          # ns: 5x the bisection's resolution at the smallest slews
+CAPTURE_MARGIN = 0.030  # ns: past the 10% push-out the cell fails to store within ~10 ps at typ
+
+
+@pytest.mark.parametrize("c", TYP_SLOW, ids=[c.name for c in TYP_SLOW])
+@pytest.mark.parametrize("name,kind,pin,direction", NEAR, ids=["-".join(n[0].split("_")[1:2] + list(n[1:])) for n in NEAR])
+def test_constraint_near_its_limit(name, kind, pin, direction, c, kit_root):
+    """At the smallest slews: 3 ps inside the Liberty's limit the cell meets the criterion and
+    stores the right value, 3 ps outside it fails the criterion, 30 ps outside it stores the
+    wrong value (pulses: the criterion is storing)."""
+    capture = None if "pulse" in kind else CAPTURE_MARGIN
+    found = seqchecks.near_limit(SEQUENTIAL[name], netlist_of(name), c, seqliberty.seq_path(c), kind, pin, direction,
+                                 test_folder("sequential", "near", name, f"{kind}_{pin}_{direction}", c.name),
+                                 MARGIN, capture)
+    assert found == [], "\n".join(found)
+
+
+def test_mid_table_point_near_its_limit(kit_root):
+    """One point inside the table (the second slew on both pins) as well."""
+    found = seqchecks.near_limit(SEQUENTIAL["redit_dfq_1"], netlist_of("redit_dfq_1"), TYPICAL,
+                                 seqliberty.seq_path(TYPICAL), "setup", "D", "rise",
+                                 test_folder("sequential", "near", "mid"), MARGIN, CAPTURE_MARGIN, 1, 1)
+    assert found == [], "\n".join(found)
+
+
+# ---- the netlist switch ---------------------------------------------------------------------------
+
+def test_netlist_source_switch(kit_root):
+    assert sequential.SOURCE in sequential.SOURCES
+    path = sequential.netlist_path("redit_dfq_1", "schematic")
+    assert netlist.subckt_ports(path, "redit_dfq_1") == SEQUENTIAL["redit_dfq_1"].port_order
+    extracted = netlist.pex_path("redit_dfq_1")
+    if extracted.exists():
+        assert sequential.netlist_path("redit_dfq_1", "extracted") == extracted
+    else:
+        with pytest.raises(netlist.NoNetlist, match="make pex"):
+            sequential.netlist_path("redit_dfq_1", "extracted")
+    with pytest.raises(ValueError):
+        sequential.netlist_path("redit_dfq_1", "drawn")

@@ -25,3 +25,51 @@ outside and passing just inside.
 `make lib` also writes `cells_vs_kit.md`: each cell beside its kit twin (both layouts
 extracted by the same Magic run, the same decks), with these definitions at 50 ps / 10 fF;
 `tests/test_56_reports.py` re-measures every figure it states with the independent bench.
+
+## Flip-flops and latches
+
+`python -m redit.char --sequential [--netlist schematic|extracted] [cell ...]` characterises the
+cells of `redit/catalog.py` SEQUENTIAL (dfq_1, dfrq_1, dlhq_1, sdfq_1) at every corner into
+`lib/sequential/redit_sg13g2_seq_<corner>.lib` (a library of their own, so the gates' files and
+`make lib` stay as they are); `python -m redit.char --merge-sequential` copies their groups and
+the templates they use into the library's files when they join CELLS (from then on plain
+`python -m redit.char` characterises them with the gates). The netlist is switchable:
+`schematic` (the hand-written CDL, no parasitics) until the layouts exist, `extracted` (Magic,
+as for the gates) after; `redit.char.sequential.SOURCE` is the one default (environment
+`REDIT_SEQ_NETLIST` overrides it) and every cell group's comment names the netlist it came from.
+The Verilog models are written by `python -m redit.views.verilog --sequential`
+(`verilog/redit_sg13g2_seq.v`).
+
+The groups have the shape of the kit's sg13g2_dfrbpq_1, sg13g2_dlhq_1 and sg13g2_sdfrbpq_1, so
+OpenSTA and ORFS take them alike: `ff (IQ,IQN)` / `latch (IQ,IQN)` with the catalog's
+clocked_on, next_state, clear / enable, data_in; Q's function `IQ`; `clock : true` on the clock.
+
+| entry | definition |
+|---|---|
+| set-up of a state | every DUT first stores its value with a clock pulse (data at that value, 50 ps edges), then moves the clock and the other inputs to the state wanted; measurement starts 2 ns later, plus 20 ns per pF of output load (the output's own settling at the hot corner) |
+| delay grid | CLK->Q, GATE->Q, D->Q (latch open) and RESET_B->Q over the kit's 7 x 7 slew x load grid; slew is the clock's (RESET_B's, D's) |
+| CLK->Q | `rising_edge`, `non_unate`, 50% of the clock to 50% of Q, from a data path set so the first edge stores 1 and the second 0; the scan flop has one group per data path with `when` (`!SCE` through D, `SCE` through SCD) and an unconditional one holding the worst of each entry, as the kit's sdfrbpq_1 |
+| latch | GATE->Q `rising_edge` (the gate opening onto a changed D); D->Q `combinational`, `positive_unate`, with GATE high |
+| clear | RESET_B->Q `clear`, `positive_unate`, `cell_fall` and `fall_transition` only, the worst of CLK low and CLK high with Q = 1 stored |
+| constraint grid | 3 x 3: the kit's constraint index without 1.263 ns (0.0186, 0.51636, 2.5074 ns) on the constrained pin (index_1) and the clock (index_2); `--constraint-points 4` gives the kit's 4 x 4 |
+| setup / hold (flops) | `setup_rising` / `hold_rising` on every data pin (D; the scan flop also SCD and SCE), `rise_constraint` for the pin rising, `fall_constraint` falling, each measured in the first state of the other data pins in which the pin changes the next state (D with SCE = 0, SCD with SCE = 1, SCE with D = 1, SCD = 0), Q holding the value the edge must change. **Criterion**: the clock edge stores the right value, Q ends within 10% of VDD of its rail, and CLK->Q is at most 10% longer than with the data edge at the top of the search bracket (far from the clock). The limit is the smallest data-to-clock offset (50% to 50%; setup before the clock, hold after it, so negative values mean the data may change after / must not change before the clock) that meets it |
+| setup / hold (latch) | `setup_falling` / `hold_falling` against GATE falling. Setup: D->Q at most 10% over its value with D changing far before the closing edge, and Q holds the new value. Hold: Q never moves more than 10% of VDD from the value it holds, and ends there |
+| recovery / removal | `recovery_rising` / `removal_rising` on RESET_B (`rise_constraint` only): RESET_B released before the clock edge must let it store D = 1 within the push-out criterion; released after it, Q must stay within 10% of VDD of 0 |
+| minimum pulse width | `min_pulse_width`, the shortest pulse (50% to 50%, both edges at the table slew, so a pulse narrower than its ramps is a triangle) after which the cell holds the right value: CLK high (`rise_constraint`, Q = 0 stored, D = 1) and low (`fall_constraint`, D changed to 1 during the high phase), GATE high (a latch has no failing low pulse: closing and reopening on the same D changes nothing), RESET_B low (`fall_constraint`, Q = 1 stored, worst of CLK low and high) |
+| bisection | the bracket is +-(0.3 ns + 0.3 x both ramps) (pulses 0 .. 0.3 ns + the ramp); its top must pass (its CLK->Q is the push-out reference), else it is doubled (at most 3 times); then 10 halvings, a fixed count (0.6 ps resolution at the smallest slews, 5 ps at the largest); a search that never saw a failure has its bottom simulated too and is widened if it passes. The Liberty gets the top of the final bracket: the smallest offset simulated to pass, never less margin than was seen |
+| internal power, Q | per related pin as for the gates: supply energy over the edge less C_load*VDD^2 when Q rises; clock arcs one group per data path (`when`) and the unconditional mean; RESET_B `fall_power` |
+| internal power, clock pin | per cycle: `rise_power` on the clock's rising edge and `fall_power` on its falling edge, one `when` group per state of the other inputs and Q; where the rising edge moves Q its `rise_power` is 0 (the Q arc holds that energy, as in the kit); the unconditional group is the mean over the states where Q stays put; over the constraint slews |
+| internal power, other inputs | the pin toggling while Q stays put, one `when` group per state (Q named only for the clear, whose toggle moves Q when it is 1) and an unconditional mean, over the constraint slews |
+| pin capacitance | as for the gates (50 ps edge, smallest load), over the states in which the pin's toggle leaves Q where it is |
+| leakage | every resting state of inputs and Q (a clear forces Q = 0, an open latch Q = D: 8, 12, 6, 32 states): a DC operating point seeded with every node's voltage at the end of a transient that set the state up. A transient alone does not settle: nodes between stacked devices drift for microseconds (5% between 1 and 4 us at typ). Inputs held high hang on the cell's supply, as for the gates |
+| Verilog | an always block on delayed copies of the inputs (the timing checks' delayed nets) with the asynchronous clear and a notifier; edge paths `(posedge CLK => (Q +: D))` (the scan flop: `if (~SCE)` / `if (SCE)`), `(negedge RESET_B => (Q +: 1'b0))`, the latch's `(D => Q)`, at 50 ps / 10 fF; `$setuphold`, `$recrem`, `$width` at 50 ps on both pins; all rounded to 1 ps |
+
+Checks (`tests/test_57_sequential.py`): OpenSTA reads every corner's file with no warning,
+times setup, hold, recovery, removal and pulse widths through each cell beside the kit's
+Liberty, and reads the library file with the groups merged in; the netlist (the switched
+source) and the Verilog model agree with the catalog's behaviour on clocked vectors at typ
+and slow (random data in both clock phases, SCE toggling, a clear inside a low phase and one
+across a rising edge, latch transparency), and a netlist with two inputs swapped is caught;
+constraints re-simulated at their table point 3 ps inside the limit meet the criterion, 3 ps
+outside fail it, and 30 ps outside store the wrong value; the Verilog's specify values equal
+the Liberty's (one moved by 1 ps is caught, by 0.4 ps not).
