@@ -15,7 +15,8 @@ _MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?
 _MEAS_NAME = re.compile(r"^\.meas\s+tran\s+(\w+)", re.I | re.M)
 _FAILED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=?\s*failed", re.I | re.M)
 # how ngspice 45 reports a measurement that found nothing: the card echoed, then "failed!"
-_FAILED_CARD = re.compile(r"^\s*\.meas\S*\s+tran\s+(\w+)\s.*failed!\s*$", re.I | re.M)
+_FAILED_CARD = re.compile(r"^\s*\.?meas\S*\s+tran\s+(\w+)\s.*failed!\s*$", re.I | re.M)
+_PWL = re.compile(r"^(\S+)(\s.*?\spwl\()([^)]*)(\).*)$", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -46,7 +47,7 @@ def prologue(corner) -> str:
     ]) + "\n"
 
 
-def run(deck: Deck, allow_failed: bool = False) -> dict:
+def run(deck: Deck, allow_failed: bool = False, expect=None) -> dict:
     """Run one deck in batch mode; return its .meas results by (lower-case) name.
 
     With allow_failed a measurement that finds no crossing (a flop that never switched in a
@@ -67,14 +68,68 @@ def run(deck: Deck, allow_failed: bool = False) -> dict:
     values = {name.lower(): float(value) for name, value in _MEASURE.findall(done.stdout)}
     values.update({name: None for name in failed})
     # ngspice can exit 0 after an error that skips the analysis; every .meas must report
-    missing = [name for name in _MEAS_NAME.findall(deck.text) if name.lower() not in values]
+    missing = [name for name in (expect or _MEAS_NAME.findall(deck.text)) if name.lower() not in values]
     if missing:
         raise SimulationError(f"{folder}: no result for {missing[:8]}; see ngspice.out")
     return values
 
 
+@dataclass(frozen=True)
+class Batch:
+    """Decks that differ only in their PWL breakpoints, .tran and .meas cards, run one after
+    the other in one ngspice process: the circuit and the model library are parsed once and
+    each run alters the sources' PWL vectors (`alter @src[pwl] = [...]`), which gives the
+    same numbers as separate runs at about half the cost of short decks."""
+    folder: Path
+    decks: tuple
+    label: str = ""
+
+
+def _shape(line: str) -> str:
+    match = _PWL.match(line)
+    return f"{match.group(1)}{match.group(2)}#{len(match.group(3).split())}{match.group(4)}" if match else line
+
+
+def batch_text(batch: Batch) -> str:
+    circuits = []
+    for deck in batch.decks:
+        lines = [l for l in deck.text.splitlines()
+                 if l and not l.lower().startswith((".tran", ".meas")) and l.lower() != ".end"]
+        circuits.append(lines)
+    base = circuits[0]
+    for lines in circuits[1:]:
+        if [_shape(l) for l in lines if not l.startswith("*")] != [_shape(l) for l in base if not l.startswith("*")]:
+            raise ValueError(f"{batch.folder}: decks of a batch differ in more than their PWL breakpoints")
+    circuit = "\n".join(base).replace(".control\nset num_threads=1\n.endc", "")
+    control = [".control", "set num_threads=1"]
+    for k, (deck, lines) in enumerate(zip(batch.decks, circuits)):
+        for line in lines:
+            match = _PWL.match(line)
+            if match:
+                control.append(f"alter @{match.group(1)}[pwl] = [ {match.group(3)} ]")
+        cards = deck.text.splitlines()
+        control += [l[1:] for l in cards if l.lower().startswith(".tran")]
+        control += [re.sub(r"^\.meas\s+tran\s+(\w+)", lambda m: f"meas tran {m.group(1)}_b{k}", l, flags=re.I)
+                    for l in cards if l.lower().startswith(".meas")]
+        control.append("destroy all")
+    return circuit + "\n" + "\n".join(control + [".endc", ".end", ""])
+
+
+def run_batch(batch: Batch, allow_failed: bool = False) -> list:
+    """Each deck's .meas results, as run() gives them."""
+    merged = Deck(batch.folder, batch_text(batch), batch.label)
+    found = run(merged, allow_failed, expect=[f"{name}_b{k}" for k, deck in enumerate(batch.decks)
+                                               for name in _MEAS_NAME.findall(deck.text)])
+    out = []
+    for k, deck in enumerate(batch.decks):
+        out.append({name.lower(): found[f"{name.lower()}_b{k}"] for name in _MEAS_NAME.findall(deck.text)})
+    return out
+
+
 def _run_indexed(job):
     index, deck, allow_failed = job
+    if isinstance(deck, Batch):
+        return index, run_batch(deck, allow_failed)
     return index, run(deck, allow_failed)
 
 
@@ -84,7 +139,8 @@ def pool_size(jobs: int) -> int:
 
 
 def run_all(decks, report=None, allow_failed=()) -> list:
-    """Run decks in a pool sized from this machine's cores; results in deck order.
+    """Run decks (or Batches: their result is the list of their decks' results) in a pool
+    sized from this machine's cores; results in deck order.
 
     `report(done, total, deck)` is called as each deck finishes (progress); decks whose
     index is in `allow_failed` may have failed measurements (see run).

@@ -215,15 +215,31 @@ def characterise(cells, corners, source: str = None, root: Path = None, points: 
     pending = jobs
 
     def pool(what, probes):
-        """Run the pending table decks and one probe per (search, x, tag); [(ok, delay)]."""
+        """Run the pending table decks and one probe per (search, x, tag); [(ok, delay)].
+        Probes of one kind, pin, edge and state of a cell and corner (the points of one
+        table) share a circuit and run as one ngspice Batch."""
         nonlocal pending
         built = [probe(s, x, tag) for s, x, tag in probes]
+        groups = {}
+        for n, (search, _, tag) in enumerate(probes):
+            item = search.item
+            key = (str(search.folder.parent.parent), item.kind, item.pin, item.direction, item.side, tag)
+            groups.setdefault(key, []).append(n)
+        batches = []
+        for (corner_folder, kind, pin, direction, side, tag), members in groups.items():
+            name = "_".join([kind, pin, direction] + [f"{p}{v}" for p, v in side])
+            batches.append(ngspice.Batch(Path(corner_folder) / "batch" / name / tag,
+                                         tuple(built[n][0] for n in members), f"{corner_folder} {name} {tag}"))
         table_jobs, pending = pending, []
-        values = ngspice.run_all([d for d, _ in table_jobs] + [d for d, _ in built], Quiet(what),
-                                 allow_failed=set(range(len(table_jobs), len(table_jobs) + len(built))))
+        values = ngspice.run_all([d for d, _ in table_jobs] + batches, Quiet(what),
+                                 allow_failed=set(range(len(table_jobs), len(table_jobs) + len(batches))))
         for (_, store), v in zip(table_jobs, values):
             pending += store(v) or []
-        return [judge(v) for (_, judge), v in zip(built, values[len(table_jobs):])]
+        by_probe = [None] * len(probes)
+        for (_, members), results in zip(groups.items(), values[len(table_jobs):]):
+            for n, v in zip(members, results):
+                by_probe[n] = v
+        return [judge(v) for (_, judge), v in zip(built, by_probe)]
 
     # round 0: the table decks and the top of every bracket: it must pass, and its delay is
     # the reference of the push-out criterion (the data edge far from the clock)
