@@ -58,14 +58,18 @@ def main(argv=None) -> int:
 
 
 def run(specs, args):
-    """Every cell and corner (and the kit comparison) in one ngspice pool, then the files."""
+    """Every cell and corner (and the kit comparison) in one ngspice pool, then the files.
+    Flip-flops and latches in CELLS are characterised after the gates by redit.char.sequential
+    (on the extracted netlist, or the schematic with --schematic) into the same files."""
     corners = [corner(name) for name in args.corners.split(",")]
+    flops = [spec for spec in specs if spec.sequential]
+    specs = [spec for spec in specs if not spec.sequential]
     if args.schematic:
         paths = {spec.name: netlists.schematic_netlist(spec.name) for spec in specs}
     else:
         paths = {spec.name: args.netlist or netlists.production_netlist(spec.name) for spec in specs}
     area_of = load_function(args.area_from) if args.area_from else None
-    areas = {spec.name: area.cell_area(spec.name, area_of) for spec in specs}
+    areas = {spec.name: area.cell_area(spec.name, area_of) for spec in specs + flops}
     root = run_dir("char")
     # the table compares our extracted layout (make pex) with the kit's at every corner: a
     # schematic, another netlist or a subset of corners would not be that, so those runs leave it alone
@@ -76,11 +80,20 @@ def run(specs, args):
     compare = [kitcompare.plan(spec, paths[spec.name], root, corners) for spec in specs] if table else []
 
     start = time.perf_counter()
-    by_cell, compared = characterise.characterise([(spec, paths[spec.name]) for spec in specs], corners, root,
-                                                  [decks for decks, _ in compare])
+    by_cell, compared = (characterise.characterise([(spec, paths[spec.name]) for spec in specs], corners, root,
+                                                   [decks for decks, _ in compare]) if specs else ({}, []))
+    blocks, constraint_slews = {c.name: {} for c in corners}, None
+    if flops:
+        from redit.char import seqliberty, sequential
+        seq = sequential.characterise(flops, corners, "schematic" if args.schematic else "extracted")
+        for spec in flops:
+            for c in corners:
+                result = seq[spec.name][c.name]
+                blocks[c.name][spec.name] = seqliberty.cell_text(result, *areas[spec.name])
+                constraint_slews = result.constraint_slews
     for c in corners:
         results = [by_cell[spec.name][c.name] for spec in specs]
-        print(f"redit.char: wrote {liberty.write(results, c, areas)}")
+        print(f"redit.char: wrote {liberty.write(results, c, areas, blocks=blocks[c.name], constraint_slews=constraint_slews)}")
     if table:
         rows = {spec.name: kitcompare.rows(spec, collect(results, by_cell[spec.name]), corners)
                 for spec, (_, collect), results in zip(specs, compare, compared)}
@@ -88,7 +101,7 @@ def run(specs, args):
         for lines in rows.values():
             for line in lines:
                 print("  " + line)
-    print(f"redit.char: {', '.join(spec.name for spec in specs)} done in {time.perf_counter() - start:.1f} s")
+    print(f"redit.char: {', '.join(spec.name for spec in specs + flops)} done in {time.perf_counter() - start:.1f} s")
     return 0
 
 

@@ -19,8 +19,8 @@ _NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 def kind_of(name: str) -> str:
     if "leakage" in name or name == "value":
         return "leakage"
-    if name.startswith("cell_") or name.endswith("_transition"):
-        return "time"
+    if name.startswith("cell_") or name.endswith("_transition") or name.endswith("_constraint"):
+        return "time"      # delays, transitions, and the flops' setup/hold/recovery/removal/pulse widths
     if name.endswith("_power"):
         return "energy"
     if "capacitance" in name:
@@ -33,13 +33,15 @@ def close(a: float, b: float, kind: str) -> bool:
 
 
 def label(group) -> str:
-    extra = [f"{k}={group.simple[k]}" for k in ("related_pin", "when", "timing_sense") if k in group.simple]
+    extra = [f"{k}={group.simple[k]}" for k in ("related_pin", "when", "timing_sense", "timing_type")
+             if k in group.simple]
     return f"{group.kind}({', '.join(group.args + extra)})"
 
 
 def child_key(group):
-    return (group.kind, tuple(group.args),
-            group.simple.get("related_pin"), group.simple.get("when"), group.simple.get("timing_sense"))
+    # timing_type tells a flop's setup group from its hold group (same pin, no when, no sense)
+    return (group.kind, tuple(group.args), group.simple.get("related_pin"), group.simple.get("when"),
+            group.simple.get("timing_sense"), group.simple.get("timing_type"))
 
 
 def compare_groups(ours, ref, where: str, kind: str, found: list):

@@ -19,7 +19,7 @@ from redit.char.seqmodel import Behaviour
 from redit.char.stimulus import FAST, Stimulus
 
 PERIOD = 4e-9        # s: CLK->Q at the slow corner is under 0.4 ns at 10 fF
-CYCLES = 16
+CYCLES = 24
 START = 1e-9         # s: first rising clock edge
 SAMPLE_BEFORE = 0.2e-9
 LOAD = 0.010         # pF
