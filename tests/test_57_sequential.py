@@ -14,8 +14,7 @@ import numpy as np
 import pytest
 
 from redit.catalog import CELLS, SEQUENTIAL
-from redit.char import (libparse, liberty, logic, netlist, seqbench, seqchecks, seqconstraint, seqfunctional,
-                        seqliberty, sequential)
+from redit.char import libparse, liberty, netlist, seqbench, seqchecks, seqfunctional, seqliberty, sequential
 from redit.char.checks import test_folder
 from redit.char.corners import CORNERS, TYPICAL, corner
 from redit.char.seqmodel import Behaviour

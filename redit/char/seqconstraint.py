@@ -13,11 +13,13 @@ Criterion (doc/liberty_conventions.md states it):
   held      (latch hold, removal): the output never moves more than 10% of VDD from the value
             it holds, and ends there;
   stored    (pulse widths): the output ends at the value the pulse must store (or clear to).
-Round 0 simulates both ends of the bracket; the bottom must fail and the top pass (else the
-run stops, naming the item). Then STEPS bisection rounds, every open item one DUT per round,
-all items of a cell and corner in a few decks that share the pool; the Liberty gets the top
-of the final bracket (the smallest offset seen to pass), so a table never claims less margin
-than was simulated.
+The driver (redit.char.sequential) simulates the top of each bracket first (it must pass;
+its delay is the push-out reference), then STEPS bisection rounds of one probe per search,
+then the bottom of any bracket that never failed; a bracket whose ends do not hold is
+widened. Each probe is a deck of one DUT (unaligned edges of many DUTs in one matrix cost
+more than separate runs); probes of one table run as one ngspice Batch. The Liberty gets the
+top of the final bracket (the smallest offset seen to pass), so a table never claims less
+margin than was simulated.
 """
 from dataclasses import dataclass, field
 
@@ -54,16 +56,12 @@ class Search:
 
 
 def bracket(item: Item) -> tuple:
-    """(lo, hi) in s: wide enough for every corner, scaled with the ramps."""
+    """(lo, hi) in s, scaled with the ramps: wide enough for every cell and corner seen
+    (the driver doubles it where its ends do not hold)."""
     if item.kind.startswith("pulse") or item.kind == "clear_pulse":
         return 0.0, 0.3e-9 + ramp(item.slew)
     width = 0.3e-9 + 0.3 * (ramp(item.slew) + ramp(item.clock_slew))
     return -width, width
-
-
-def span(item: Item) -> float:
-    lo, hi = bracket(item)
-    return max(abs(lo), abs(hi))
 
 
 def items(beh, slews, sides="all") -> list:
