@@ -8,7 +8,8 @@
              (combinational, positive_unate); internal_power per related pin.
   clock pin: clock : true; min_pulse_width (rise_constraint = high pulse, fall_constraint =
              low pulse); internal_power per state with `when` (rise_power 0 in the states
-             where the edge moves Q: the Q arc holds that energy) and an unconditional mean.
+             where the edge moves Q: the Q arc holds that energy) and, unlike the kit, no
+             unconditional group (OpenSTA would add it on top: see pin_power_groups).
   data pins: setup_/hold_rising (latch: _falling), rise_/fall_constraint over constrained x
              related pin slew; clear pin: recovery_/removal_rising (rise_constraint) and
              min_pulse_width (fall_constraint).
@@ -94,10 +95,15 @@ def pulse_width(w: Writer, pin, rows: dict, slews):
 
 
 def pin_power_groups(w: Writer, result, pin):
-    """Energy of the pin toggling: one `when` group per state, an unconditional mean over the
-    states where the output stays put. For the clock, states where its rising edge moves Q
-    get rise_power 0 (the Q arc's internal_power holds that energy) and the fall_power of the
-    state the edge leaves behind."""
+    """Energy of the pin toggling: one `when` group per state where the output stays put.
+    For the clock, states where its rising edge moves Q get rise_power 0 (the Q arc's
+    internal_power holds that energy) and the fall_power of the state the edge leaves behind.
+
+    No unconditional group, unlike the kit's files: OpenSTA adds every internal_power group
+    of an input pin, each weighted by P(when) and an unconditional one by 1, so a default
+    group beside the `when` groups counts the pin's energy twice (report_power of one dfq_1,
+    D idle, 200 MHz clock: 6.15 uW with it, 2.74 uW without). States the groups leave out are
+    those where the toggle moves Q, whose energy the Q arcs hold."""
     beh = result.behaviour
     out = beh.spec.outputs[0]
     rows = [(when, energy) for p, when, energy in result.pin_power if p == pin]
@@ -121,12 +127,6 @@ def pin_power_groups(w: Writer, result, pin):
         condition(w, when)
         for name in POWER_TABLES:
             w.table(name, SEQ_PIN_POWER_TEMPLATE, result.power_slews, None, [energy[name]])
-        w.close()
-    if rows:
-        w.open("internal_power ()")
-        average = mean([e for _, e in rows], POWER_TABLES)
-        for name in POWER_TABLES:
-            w.table(name, SEQ_PIN_POWER_TEMPLATE, result.power_slews, None, [average[name]])
         w.close()
 
 
