@@ -14,7 +14,8 @@ import numpy as np
 import pytest
 
 from redit.catalog import CELLS, SEQUENTIAL
-from redit.char import libparse, liberty, netlist, seqbench, seqchecks, seqfunctional, seqliberty, sequential
+from redit.char import (libparse, liberty, netlist, ngspice, seqbench, seqchecks, seqconstraint, seqfunctional,
+                        seqliberty, sequential)
 from redit.char.checks import test_folder
 from redit.char.corners import CORNERS, TYPICAL, corner
 from redit.char.seqmodel import Behaviour
@@ -345,3 +346,24 @@ def test_netlist_source_switch(kit_root):
             sequential.netlist_path("redit_dfq_1", "extracted")
     with pytest.raises(ValueError):
         sequential.netlist_path("redit_dfq_1", "drawn")
+
+
+def test_batched_probes_equal_separate_runs(kit_root):
+    """The bisection runs a table's probes as one ngspice Batch (alter @src[pwl]): it must give
+    what separate decks give, failed measurements included."""
+    spec = SEQUENTIAL["redit_dfq_1"]
+    beh = Behaviour(spec)
+    items = [i for i in seqconstraint.items(beh, sequential.constraint_slews(), "first")
+             if i.kind == "setup" and i.direction == "rise"][:3]
+    folder = test_folder("sequential", "batch")
+    probes = []
+    for n, item in enumerate(items):
+        search = seqconstraint.Search(item, *seqconstraint.bracket(item))
+        for m, x in enumerate((search.hi, search.lo)):       # one that passes, one that fails
+            probes.append(seqconstraint.probe_deck(beh, netlist_of(spec.name), TYPICAL, search, x,
+                                                   folder / f"single_{n}_{m}", "probe")[0])
+    separate = [ngspice.run(deck, allow_failed=True) for deck in probes]
+    batched = ngspice.run_batch(ngspice.Batch(folder / "batch", tuple(probes), "batch"), allow_failed=True)
+    measured = [{name: values[name] for name in batched[0]} for values in separate]
+    assert sorted(batched[0]) == ["d0", "v0"] and batched == measured
+    assert any(v["d0"] is None for v in separate) and any(v["d0"] is not None for v in separate)
