@@ -16,7 +16,7 @@ import pytest
 from redit.catalog import CELLS, SEQUENTIAL
 from redit.char import (libparse, liberty, netlist, ngspice, seqbench, seqchecks, seqconstraint, seqfunctional,
                         seqliberty, sequential)
-from redit.char.checks import test_folder
+from redit.char import checks
 from redit.char.corners import CORNERS, TYPICAL, corner
 from redit.char.seqmodel import Behaviour
 from redit.kit import kit_file
@@ -149,7 +149,7 @@ def test_liberty_groups_as_the_kit_gives_them(name, c):
 
 @pytest.mark.parametrize("c", CORNERS, ids=[c.name for c in CORNERS])
 def test_opensta_reads_the_liberty_without_a_warning(c, kit_root):
-    folder = test_folder("sequential", "sta_read", c.name)
+    folder = checks.test_folder("sequential", "sta_read", c.name)
     log = run_sta(f"read_liberty {seqliberty.seq_path(c)}\n"
                   + "".join(f"report_lib_cell {name}\n" for name in NAMES), folder)
     assert not re.search(r"warning|error", log, re.I), log
@@ -173,7 +173,7 @@ endmodule
 def test_opensta_times_every_check_of_ours(kit_root):
     """With the kit's typical Liberty beside ours, as the flow reads them: setup and hold on
     every data pin, recovery and removal on RESET_B, pulse widths, internal power."""
-    folder = test_folder("sequential", "sta_checks")
+    folder = checks.test_folder("sequential", "sta_checks")
     (folder / "top.v").write_text(TOP)
     kit = kit_file("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
     pins = ["f0/D", "f1/D", "f2/D", "f2/SCD", "f2/SCE", "l3/D", "f1/RESET_B"]
@@ -196,14 +196,15 @@ def test_opensta_times_every_check_of_ours(kit_root):
             assert "positive level-sensitive latch" in late and "library hold time" in early
         else:
             assert "library setup time" in late and "library hold time" in early, pin
-    assert "required pulse width (high)" in log
+    # the worst pulse-width check is on one of ours
+    assert re.search(r"\s(f0|f1|f2|l3)/(CLK|GATE|RESET_B)\n(.*\n)*?\s+\S+\s+required pulse width \((high|low)\)", log), log
     assert re.search(r"^Total\s+\S+", log, re.M)
 
 
 def test_merged_into_the_library_file(kit_root):
     """--merge-sequential: the library file with our flops loads in OpenSTA beside the kit's
     with no warning; its gates' groups are unchanged and its header gains the templates."""
-    folder = test_folder("sequential", "merge")
+    folder = checks.test_folder("sequential", "merge")
     target = folder / "merged_typ.lib"
     original = liberty.liberty_path(TYPICAL).read_text()
     target.write_text(original)
@@ -232,7 +233,7 @@ def test_sequential_verilog_is_current():
 
 
 def test_sequential_verilog_parses_in_icarus():
-    folder = test_folder("sequential", "iverilog")
+    folder = checks.test_folder("sequential", "iverilog")
     done = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(folder / "seq.vvp"), str(verilog.SEQ_VERILOG)],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
@@ -243,17 +244,24 @@ def test_specify_delays_and_limits_come_from_the_liberty():
 
 
 @pytest.mark.parametrize("what", ["setuphold", "recrem", "width", "path"])
-@pytest.mark.parametrize("shift_ps,caught", [(1.0, True), (-1.0, True), (0.4, False)])
+@pytest.mark.parametrize("shift_ps,caught", [(1.0, True), (0.4, False)])
 def test_moved_verilog_value(what, shift_ps, caught):
-    """One value 1 ps off is caught; 0.4 ps (inside the view's rounding) is not."""
+    """A value moved 1 ps away from the Liberty's is caught; one moved 0.4 ps towards it (it
+    still rounds the Liberty figure to 1 ps) is not."""
     text = verilog.SEQ_VERILOG.read_text()
-    pattern = {"setuphold": r"(\$setuphold\([^,]+, [^,]+, )(-?[0-9.]+)",
-               "recrem": r"(\$recrem\([^,]+, [^,]+, [^,]+, )(-?[0-9.]+)",
-               "width": r"(\$width\([^,]+, )(-?[0-9.]+)",
-               "path": r"(\(posedge CLK => \(Q \+: D\)\) = \()(-?[0-9.]+)"}[what]
-    match = re.search(pattern, text)
-    damaged = text[:match.start(2)] + f"{float(match.group(2)) + shift_ps / 1000:.4f}" + text[match.end(2):]
-    path = test_folder("sequential", "damaged") / f"{what}_{shift_ps}.v"
+    pattern = {"setuphold": (r"(\$setuphold\(posedge CLK, posedge D, )(-?[0-9.]+)", ("setup", "D", "rise")),
+               "recrem": (r"(\$recrem\([^,]+, [^,]+, [^,]+, )(-?[0-9.]+)", ("removal", "RESET_B")),
+               "width": (r"(\$width\(posedge CLK, )(-?[0-9.]+)", ("width", "CLK", "rise")),
+               "path": (r"(\(posedge CLK => \(Q \+: D\)\) = \()(-?[0-9.]+)", ("path", "CLK", "", "rise"))}[what]
+    match = re.search(pattern[0], text)
+    module = text[:match.start()].rsplit("module ", 1)[1].split()[0]
+    library = libparse.parse(seqliberty.seq_path(TYPICAL))
+    want = seqchecks.expected_specify(library.one("cell", module), SEQUENTIAL[module])[pattern[1]]
+    old = float(match.group(2))
+    away = 1.0 if old >= want else -1.0
+    new = old + (away if caught else -away) * shift_ps / 1000
+    damaged = text[:match.start(2)] + f"{new:.4f}" + text[match.end(2):]
+    path = checks.test_folder("sequential", "damaged") / f"{what}_{shift_ps}.v"
     path.write_text(damaged)
     found = seqchecks.verilog_differences(path, seqliberty.seq_path(TYPICAL), SEQUENTIAL)
     assert (len(found) == 1) if caught else (found == []), found
@@ -265,7 +273,7 @@ def test_moved_verilog_value(what, shift_ps, caught):
 @pytest.mark.parametrize("name", NAMES)
 def test_netlist_and_verilog_agree_on_clocked_vectors(name, c, kit_root):
     found = seqfunctional.mismatches(SEQUENTIAL[name], netlist_of(name), verilog.SEQ_VERILOG, c,
-                                     test_folder("sequential", "functional", name, c.name))
+                                     checks.test_folder("sequential", "functional", name, c.name))
     assert found == [], "\n".join(found[:20])
 
 
@@ -288,7 +296,7 @@ SWAPS = {"redit_dfq_1": ("CLK", "D"), "redit_dfrq_1": ("D", "RESET_B"), "redit_d
 
 @pytest.mark.parametrize("name", NAMES)
 def test_swapped_inputs_are_caught(name, kit_root):
-    folder = test_folder("sequential", "functional", name, "swapped")
+    folder = checks.test_folder("sequential", "functional", name, "swapped")
     damaged = netlist.swapped_copy(netlist_of(name), name, *SWAPS[name], folder / f"{name}_swapped.spice")
     found = seqfunctional.mismatches(SEQUENTIAL[name], damaged, verilog.SEQ_VERILOG, TYPICAL, folder)
     assert found, f"{name} with {SWAPS[name]} swapped agrees with the model"
@@ -308,18 +316,18 @@ NEAR = [("redit_dfq_1", "setup", "D", "rise"), ("redit_dfq_1", "setup", "D", "fa
         ("redit_sdfq_1", "setup", "SCD", "rise"), ("redit_sdfq_1", "hold", "SCD", "fall"),
         ("redit_sdfq_1", "setup", "SCE", "rise"), ("redit_sdfq_1", "hold", "SCE", "fall")]
 MARGIN = 0.003          # ns: 5x the bisection's resolution at the smallest slews
-CAPTURE_MARGIN = 0.030  # ns: past the 10% push-out the cell fails to store within ~10 ps at typ
+CAPTURE_MARGIN = 0.080  # ns: past the 10% push-out the cell fails to store within 10 ps at typ, 30-50 ps at slow
 
 
 @pytest.mark.parametrize("c", TYP_SLOW, ids=[c.name for c in TYP_SLOW])
 @pytest.mark.parametrize("name,kind,pin,direction", NEAR, ids=["-".join(n[0].split("_")[1:2] + list(n[1:])) for n in NEAR])
 def test_constraint_near_its_limit(name, kind, pin, direction, c, kit_root):
     """At the smallest slews: 3 ps inside the Liberty's limit the cell meets the criterion and
-    stores the right value, 3 ps outside it fails the criterion, 30 ps outside it stores the
+    stores the right value, 3 ps outside it fails the criterion, 80 ps outside it stores the
     wrong value (pulses: the criterion is storing)."""
     capture = None if "pulse" in kind else CAPTURE_MARGIN
     found = seqchecks.near_limit(SEQUENTIAL[name], netlist_of(name), c, seqliberty.seq_path(c), kind, pin, direction,
-                                 test_folder("sequential", "near", name, f"{kind}_{pin}_{direction}", c.name),
+                                 checks.test_folder("sequential", "near", name, f"{kind}_{pin}_{direction}", c.name),
                                  MARGIN, capture)
     assert found == [], "\n".join(found)
 
@@ -328,7 +336,7 @@ def test_mid_table_point_near_its_limit(kit_root):
     """One point inside the table (the second slew on both pins) as well."""
     found = seqchecks.near_limit(SEQUENTIAL["redit_dfq_1"], netlist_of("redit_dfq_1"), TYPICAL,
                                  seqliberty.seq_path(TYPICAL), "setup", "D", "rise",
-                                 test_folder("sequential", "near", "mid"), MARGIN, CAPTURE_MARGIN, 1, 1)
+                                 checks.test_folder("sequential", "near", "mid"), MARGIN, CAPTURE_MARGIN, 1, 1)
     assert found == [], "\n".join(found)
 
 
@@ -355,7 +363,7 @@ def test_batched_probes_equal_separate_runs(kit_root):
     beh = Behaviour(spec)
     items = [i for i in seqconstraint.items(beh, sequential.constraint_slews(), "first")
              if i.kind == "setup" and i.direction == "rise"][:3]
-    folder = test_folder("sequential", "batch")
+    folder = checks.test_folder("sequential", "batch")
     probes = []
     for n, item in enumerate(items):
         search = seqconstraint.Search(item, *seqconstraint.bracket(item))

@@ -71,5 +71,6 @@ source) and the Verilog model agree with the catalog's behaviour on clocked vect
 and slow (random data in both clock phases, SCE toggling, a clear inside a low phase and one
 across a rising edge, latch transparency), and a netlist with two inputs swapped is caught;
 constraints re-simulated at their table point 3 ps inside the limit meet the criterion, 3 ps
-outside fail it, and 30 ps outside store the wrong value; the Verilog's specify values equal
-the Liberty's (one moved by 1 ps is caught, by 0.4 ps not).
+outside fail it, and 80 ps outside store the wrong value (the capture itself fails 10 ps past the
+limit at typ, 30-50 ps at slow); the Verilog's specify values equal the Liberty's within the
+view's 1 ps rounding (one moved 1 ps away is caught, 0.4 ps towards it not).
