@@ -334,15 +334,18 @@ def pin_power(beh, netlist, corner, slews, load, folder, label):
 
 
 def capacitance(beh, netlist, corner, pin, load, folder, label):
-    """Charge drawn from `pin`'s source over a CAP_SLEW edge, in each state where its toggle
-    leaves Q where it is (still_states: the states its input-pin power is given for)."""
+    """Charge drawn from `pin`'s source over a CAP_SLEW edge, in every resting state with the
+    pin low (its toggle may move Q: a latch's D is mostly driven while GATE is high, and the
+    charge the pin draws there is part of its load)."""
     spec, vdd = beh.spec, corner.vdd
     text = DeckText(spec, netlist, corner, f"{spec.name} {corner.label} {pin} capacitance")
     r = ramp(bench.CAP_SLEW)
     t1 = settled([load]) + 0.3e-9
     t2 = t1 + r + SETTLE / 2
     stop = t2 + r + SETTLE / 2
-    rows = [(side, q) for p, side, q, _ in still_states(beh) if p == pin]
+    others = [p for p in spec.inputs if p != pin]
+    rows = [({p: side[p] for p in others}, q) for side in logic.states(others) for q in (0, 1)
+            if beh.consistent({**side, pin: 0}, q)]
     keys = []
     for side, q in rows:
         stim = preset(beh, {**side, pin: 0}, q)

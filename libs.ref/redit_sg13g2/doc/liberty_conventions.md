@@ -60,7 +60,7 @@ clocked_on, next_state, clear / enable, data_in; Q's function `IQ`; `clock : tru
 | internal power, Q | per related pin as for the gates: supply energy over the edge less C_load*VDD^2 when Q rises; clock arcs one group per data path (`when`) and the unconditional mean; RESET_B `fall_power` |
 | internal power, clock pin | per cycle: `rise_power` on the clock's rising edge and `fall_power` on its falling edge, one `when` group per state of the other inputs and Q; where the rising edge moves Q its `rise_power` is 0 (the Q arc holds that energy, as in the kit); over the constraint slews. **No unconditional group**, unlike the kit's flops and our gates: OpenSTA 3.1 adds every `internal_power` group of an input pin weighted by P(when), an unconditional one with weight 1, so a default group beside `when` groups counts the energy twice (report_power of one dfq_1 with D idle at 200 MHz: 6.15 uW with it, 2.74 uW without) |
 | internal power, other inputs | the pin toggling while Q stays put, one `when` group per state (Q named only where the toggle can move Q: the clear with Q = 1, the latch's D with GATE high; those states get no group, their energy is the Q arc's), no unconditional group (as for the clock), over the constraint slews |
-| pin capacitance | as for the gates (50 ps edge, smallest load), over the states in which the pin's toggle leaves Q where it is |
+| pin capacitance | as for the gates (50 ps edge, smallest load), over every resting state with the pin low, including those where its toggle moves Q (a latch's D is mostly driven with GATE high) |
 | leakage | every resting state of inputs and Q (a clear forces Q = 0, an open latch Q = D: 8, 12, 6, 32 states): a DC operating point seeded with every node's voltage at the end of a transient that set the state up. A transient alone does not settle: nodes between stacked devices drift for microseconds (5% between 1 and 4 us at typ). Inputs held high hang on the cell's supply, as for the gates |
 | Verilog | an always block on delayed copies of the inputs (the timing checks' delayed nets) with the asynchronous clear and a notifier; edge paths `(posedge CLK => (Q +: D))` (the scan flop: `if (~SCE)` / `if (SCE)`), `(negedge RESET_B => (Q +: 1'b0))`, the latch's `(D => Q)`, at 50 ps / 10 fF; `$setuphold`, `$recrem`, `$width` at 50 ps on both pins; all rounded to 1 ps |
 
