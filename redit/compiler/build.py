@@ -216,7 +216,7 @@ class Cell:
                 room = min(g.n_strap_top - g.cap, g.n_top - r["Cnt.c"]) - max(g.n_strap_low + g.cap, bottom + r["Cnt.c"])
                 if room < cont:
                     rigid[(k, "N")] = slot.net["n"]
-            if slot.contacted["p"] and slot.net["p"] not in SUPPLIES:
+            if slot.contacted["p"] and slot.net["p"] != "VSS":     # VDD's strap starts above P2 too
                 top = self.band("p", self.width_at(k, "p"))[1]
                 room = min(top - r["Cnt.c"], g.p_strap_top_low - g.cap) - max(g.p_strap_high + g.cap, g.p_bottom + r["Cnt.c"])
                 if room < cont:

@@ -138,6 +138,10 @@ def mark_contacts(slots, devices, external: set):
             if net is None:
                 continue
             beside = [slots[j].device[band] for j in (k - 1, k + 1) if 0 <= j < len(slots)]
+            # diffusion kept through a gap reaches the device beyond it
+            for j, side in ((k - 1, -1), (k + 1, 1)):
+                if 0 <= j < len(slots) and slots[j].kind == "gap" and slots[j].net[band] == net:
+                    beside.append(slots[j + 2 * side].device[band] if 0 <= j + 2 * side < len(slots) else None)
             inner = (len([d for d in beside if d is not None]) == 2 and terminals[net] == 2
                      and net not in gates and net not in external)
             slot.contacted[band] = not inner
