@@ -10,4 +10,9 @@ cli      python -m redit.compiler CDL SUBCKT [--gds OUT] [--lef OUT]
 
 
 class CompileError(ValueError):
-    """A cell that cannot be compiled; the message names the cell and what failed."""
+    """A cell that cannot be compiled; the message names the cell and what failed, and
+    `column` the slot where it failed when there is one (where more room would help)."""
+
+    def __init__(self, message, column=None):
+        super().__init__(message)
+        self.column = column

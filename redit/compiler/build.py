@@ -4,8 +4,9 @@ from pathlib import Path
 
 from redit.compiler import CompileError
 from redit.compiler.devices import transistors
-from redit.compiler.grid import METAL2, grid_for
-from redit.compiler.place import placements, widened
+from redit.compiler.grid import METAL2_EXTENDED as METAL2, grid_for
+from redit.compiler.place import (SEARCH_LIMIT, Placement, _signature, mark_contacts, pair_columns, placements,
+                                  searched, slots_of, widened)
 from redit.compiler.route import COST, Router, grow, grow_access, reachable_nodes
 from redit.layout.draw import Drawing
 from redit.layout.frame import row_frame
@@ -17,18 +18,28 @@ WIDENED = 4              # best placements of one width tried again with one mor
 SPACERS = 2              # gate pitches the compiler may add for room to wire
 OUTPUT_ACCESS = 2        # via-reachable nodes the router keeps on each output pin
 AREA_RETRIES = 3         # routes of one placement that keep more room around a net short of M1.d
+ROOM_BASES = 8           # placements widened where the router ran out of room
+ROOM_SPACERS = 8         # empty gate pitches added that way at most
 # Metal2 steps of this cell that take a pin node's via room away when within one column:
 # Metal2 up the column always; the Via1 onto Mn beside a node at A or on the NMOS strap,
 # onto Mp beside the PMOS strap (those Via1 pads reach within M2 space of the via's Metal2)
 ACCESS_KEEP_OUT = {"A": {("Mn", "Mp"), ("Mn", "ns")}, "B": {("Mn", "Mp")},
                    "ns": {("Mn", "Mp"), ("Mn", "ns")}, "ps": {("Mn", "Mp"), ("Mp", "ps")}}
+# With the extended Metal2 (tracks over A and P2 too; (level, level) is Metal2 along a track):
+# a via on A or B loses its room to any Metal2 at A's height within a column, a via on B to
+# Metal2 at P2's height too, a via on a strap to the Metal2 track over it and what reaches it
+_AT_A = {("MA", "MA"), ("A", "MA"), ("MA", "Mn"), ("MA", "MP2")}
+_AT_P2 = {("MP2", "MP2"), ("MP2", "P2"), ("MA", "MP2"), ("MP2", "Mp")}
+ACCESS_KEEP_OUT_EXTENDED = {"A": _AT_A | {("Mn", "ns")}, "B": _AT_A | _AT_P2,
+                            "ns": {("Mn", "Mn"), ("Mn", "ns"), ("MA", "Mn")},
+                            "ps": {("Mp", "Mp"), ("Mp", "ps"), ("MP2", "Mp")}}
 
 
 class AreaShort(CompileError):
     """A net whose Metal1 stays under M1.d: routing again with room kept for it may help."""
 
-    def __init__(self, net, message):
-        super().__init__(message)
+    def __init__(self, net, message, column=None):
+        super().__init__(message, column)
         self.net = net
 
 
@@ -37,6 +48,8 @@ class Cell:
 
     def __init__(self, subckt, ports, hint=None, outputs=None):
         self.name, self.d = subckt.name, Drawing(subckt.name)
+        self.error, self.errors = None, {}
+        self.extended = False         # the router's extended Metal2 (see Router)
         self.rules, self.t = self.d.rules, sg13g2_template()
         limits = {"n": self.t.nmos_top_max - self.t.nmos_bottom, "p": self.t.pmos_top_max - self.t.pmos_bottom}
         self.devices = transistors(subckt, limits)
@@ -51,6 +64,7 @@ class Cell:
             self.slots = self.placement.slots
             if self._route_and_finish(failures):
                 break
+            self.errors[(_signature(self.slots), self.extended)] = self.error
         else:
             raise CompileError(f"{self.name}: no placement of {self.tried} could be wired; the best one: "
                                f"{failures[0] if failures else 'none'}")
@@ -65,11 +79,13 @@ class Cell:
                 self.finish()
                 return True
             except AreaShort as short:
+                self.error = short
                 failures.append(str(short))
                 for node in self.routes.nodes.get(short.net, ()):
                     if node[1] in ("A", "B"):
                         avoid[(short.net, node)] = avoid.get((short.net, node), 0.0) + COST["cramped"]
             except CompileError as error:
+                self.error = error
                 failures.append(str(error))
                 return False
         return False
@@ -81,14 +97,16 @@ class Cell:
             # made sure of the first
             grow_access(self.router, self.routes, net, self.access_nodes)
             if not self.access_nodes(self.routes, net):
-                raise CompileError(f"{self.name}: pin {net} has no node a block router's via can reach")
+                raise CompileError(f"{self.name}: pin {net} has no node a block router's via can reach",
+                                   column=self._middle(net))
         self.d = Drawing(self.name)
         self.draw()
         need = self.rules.area("M1.d")
         for net in sorted(n for n in self.metal if n not in SUPPLIES and _union_area(self.metal[n]) < need):
             if not self._area_pad(net, need) and not grow(
                     self.router, self.routes, net, lambda n: self._area_after_redraw(n), need):
-                raise AreaShort(net, f"{self.name}: Metal1 of {net} stays under M1.d {need} nm2: no room to grow")
+                raise AreaShort(net, f"{self.name}: Metal1 of {net} stays under M1.d {need} nm2: no room to grow",
+                                self._middle(net))
         self.check_areas()
         for net in self.ports:
             self._access_pads(net)
@@ -165,16 +183,61 @@ class Cell:
                   for c in placement.columns]
         return {i for i in range(1, len(drives)) if drives[i - 1] or drives[i]}
 
+    def _middle(self, net) -> int:
+        nodes = sorted(k for k, _ in self.routes.nodes.get(net, ()))
+        return nodes[len(nodes) // 2] if nodes else None
+
     def _candidates(self, hint):
         """Placements of the least width first; then the best few widened by one gate pitch
-        at each place, then those once more (generated only when the narrower all failed)."""
-        level = placements(self.name, self.devices, set(self.ports), set(SUPPLIES), hint)
-        yield from level
-        for _ in range(SPACERS):
-            level = [w for p in level[:WIDENED]
-                     for w in widened(p, self.devices, set(self.ports), set(SUPPLIES), self.outputs)]
-            level.sort(key=lambda p: not any(set(p.spacers) & self._output_boundaries(p)))
+        at each place, then those once more (generated only when the narrower all failed).
+        A cell too large for the exhaustive search takes its placements from the annealing
+        search instead. Then, for either, the best few widened step by step where the router
+        ran out of room (see _make_room)."""
+        external, supplies = set(self.ports), set(SUPPLIES)
+        exhaustive = hint is not None or len(pair_columns(self.devices)) <= SEARCH_LIMIT
+        if exhaustive:
+            bases = level = placements(self.name, self.devices, external, supplies, hint)
             yield from level
+            for _ in range(SPACERS):
+                level = [w for p in level[:WIDENED]
+                         for w in widened(p, self.devices, external, supplies, self.outputs)]
+                level.sort(key=lambda p: not any(set(p.spacers) & self._output_boundaries(p)))
+                yield from level
+        if hint is None:
+            bases = searched(self.name, self.devices, external, supplies)
+        yield from self._make_room(bases)
+
+    def _make_room(self, bases):
+        """Each of the best placements routed, and where it fails, routed again with one more
+        empty gate pitch at the column boundary nearest the slot the router named (its most
+        crowded place), up to ROOM_SPACERS of them. These routes may use the extended Metal2."""
+        self.extended = True
+        for base in bases[:ROOM_BASES]:
+            placement = base
+            for _ in range(ROOM_SPACERS + 1):
+                signature = (_signature(placement.slots), True)
+                if signature not in self.errors:
+                    yield placement
+                error = self.errors.get(signature)
+                if error is None or error.column is None:
+                    break
+                placement = self._spaced_near(placement, error.column)
+                if placement is None:
+                    break
+
+    def _spaced_near(self, placement, column):
+        """The placement with an empty gate pitch added at the free column boundary nearest
+        slot `column`, or None when every boundary has one."""
+        gates = [k for k, slot in enumerate(placement.slots) if slot.kind == "gate"]
+        free = [i for i in range(1, len(placement.columns))
+                if i not in placement.spacers and placement.slots[gates[i] - 2].kind != "gap"]
+        if not free:
+            return None
+        i = min(free, key=lambda i: (abs(gates[i - 1] + gates[i] - 2 * column), i))
+        spacers = tuple(sorted(placement.spacers + (i,)))
+        slots = slots_of(placement.columns, spacers=spacers)
+        mark_contacts(slots, self.devices, set(self.ports) | set(SUPPLIES))
+        return Placement(placement.cell, slots, placement.columns, spacers)
 
     # ------------------------------------------------------------ pin access
     def route_with_access(self, avoid=None):
@@ -182,13 +245,18 @@ class Cell:
         # an output's strap is its pin: two of its nodes keep via room while routing (an input
         # gets its second beside its gate contact afterwards, grow_access)
         wanted = {pin: OUTPUT_ACCESS if pin in self.outputs else 1 for pin in self.ports}
-        self.router = Router(self.placement, set(SUPPLIES), self._rigid(), self.name, wanted, ACCESS_KEEP_OUT, avoid)
+        self.router = Router(self.placement, set(SUPPLIES), self._rigid(), self.name, wanted, self.keep_out, avoid,
+                             extended=self.extended)
         return self.router.run()
+
+    @property
+    def keep_out(self):
+        return ACCESS_KEEP_OUT_EXTENDED if self.extended else ACCESS_KEEP_OUT
 
     def access_nodes(self, routes, net, extra=None):
         """Nodes of `net` (and `extra`) where a Via1 up to Metal2 fits."""
         nodes = set(routes.nodes.get(net, ())) | ({extra} if extra else set())
-        return reachable_nodes(routes.edges.values(), nodes - set(routes.shifted), ACCESS_KEEP_OUT)
+        return reachable_nodes(routes.edges.values(), nodes - set(routes.shifted), self.keep_out)
 
     # ------------------------------------------------------------ band geometry
     def device_at(self, j, band):
@@ -301,6 +369,11 @@ class Cell:
                         top = hi - r["Cnt.c"] + g.cap
                     level = "ps"
                 bottom, top = self._clear_moved_pad(net, k, band, bottom, top)
+                # a strap under a Via1 reaches over its landing (a narrow device's strap is short)
+                track = "Mn" if band == "n" else "Mp"
+                if any({a, b} == {(k, level), (k, track)} for a, b in self.routes.edges.get(net, ())):
+                    reach = r["V1.a"] // 2 + r["V1.c1"]
+                    bottom, top = min(bottom, g.y[track] - reach), max(top, g.y[track] + reach)
                 c_lo = max(bottom + g.cap, lo + r["Cnt.c"])
                 c_hi = min(top - g.cap, hi - r["Cnt.c"])
                 try:
@@ -378,6 +451,12 @@ class Cell:
         r, x, y = self.rules, self.g.x(k), self.g.y[level]
         h = r["V1.a"] // 2
         self.d.rect("Via1", x - h, y - h, x + h, y + h)
+        if level in ("MA", "MP2"):
+            # on a channel track: end caps along it (left and right), both layers; across it the
+            # pads stay within a via landing, as the grid's channel tracks are spaced for
+            self.m1(net, x - h - r["V1.c1"], y - h - r["V1.c"], x + h + r["V1.c1"], y + h + r["V1.c"])
+            self.d.rect("Metal2", x - h - r["M2.c1"], y - h - r["M2.c"], x + h + r["M2.c1"], y + h + r["M2.c"])
+            return
         m1 = (x - h - r["V1.c"], y - h - r["V1.c1"], x + h + r["V1.c"], y + h + r["V1.c1"])
         self.m1(net, *m1)
         cap2 = h + r["M2.c1"]          # Metal2 end caps both ways: the wire may leave either way
@@ -390,7 +469,8 @@ class Cell:
             y = self.g.y[la]
             return self.d.rect("Metal2", self.g.x(ka) - half, y - half, self.g.x(kb) + half, y + half)
         x = self.g.x(ka)
-        return self.d.rect("Metal2", x - half, self.g.y["Mn"] - half, x + half, self.g.y["Mp"] + half)
+        y0, y1 = sorted((self.g.y[la], self.g.y[lb]))
+        return self.d.rect("Metal2", x - half, y0 - half, x + half, y1 + half)
 
     def draw_wires(self):
         g = self.g
@@ -455,15 +535,44 @@ class Cell:
                     if _union_area(island + [rect]) >= need and self._clear(net, rect):
                         self.m1(net, *rect)
                         return True
+        # an island that is no strap (a via landing with its wire between Metal2 runs): one of
+        # its rectangles longer to the left and right (or down and up), as far as the room goes
+        # each way, no longer than it must be
+        for x0, y0, x1, y1 in sorted(island):
+            for first, second in ((lambda g: (x1, y0, x1 + g, y1), lambda g: (x0 - g, y0, x0, y1)),
+                                  (lambda g: (x0, y1, x1, y1 + g), lambda g: (x0, y0 - g, x1, y0))):
+                room = [self._room(net, side, island) for side in (first, second)]
+                taken = []
+                for side, most in zip((first, second), room):
+                    grown = next((g for g in range(5, most + 5, 5) if _union_area(island + taken + [side(g)]) >= need),
+                                 most)
+                    if grown:
+                        taken.append(side(grown))
+                    if taken and _union_area(island + taken) >= need:
+                        for rect in taken:
+                            self.m1(net, *rect)
+                        return True
         return False
 
-    def _clear(self, net, rect, pin_room: int = 0) -> bool:
+    def _room(self, net, side, island) -> int:
+        """How far (5 nm steps, at most two pitches) side(g) stays clear of other Metal1 (the
+        island it grows from aside: it reaches along one of its edges)."""
+        most = 0
+        for grow in range(5, 2 * self.g.pitch, 5):
+            if not self._clear(net, side(grow), ignore=island):
+                break
+            most = grow
+        return most
+
+    def _clear(self, net, rect, pin_room: int = 0, ignore=()) -> bool:
         """`rect` keeps M1.b from every other net's Metal1, and `pin_room` more from other
         pins' channel wires (where a block router's via widens them)."""
         for other, rects in self.metal.items():
             # the net's own Metal1 it does not touch counts too: a notch under M1.b is an error
             space = self.g.space + (pin_room if other in self.ports and other != net else 0)
             for r in rects:
+                if other == net and r in ignore:
+                    continue
                 dx = max(r[0] - rect[2], rect[0] - r[2], 0)
                 dy = max(r[1] - rect[3], rect[1] - r[3], 0)
                 if (other != net or dx or dy) and dx * dx + dy * dy < space * space:

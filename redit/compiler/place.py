@@ -242,3 +242,92 @@ def _hinted(cell_name, devices, hint) -> list:
     if missing:
         raise CompileError(f"{cell_name}: hint leaves out devices {missing}")
     return columns
+
+
+# ------------------------------------------------------------------ search for larger cells
+ANNEAL_STEPS = 6000     # moves per restart of the order search (a count: repeatable)
+ANNEAL_RESTARTS = 4
+TRACKS_FREE = 3         # nets a column boundary carries before the order is charged for crowding
+BREAK_COST = 6.0        # one diffusion break (an empty gate pitch) against slots of wiring
+
+
+def routability(slots, supplies) -> tuple:
+    """(breaks, crowding, wirelength) of a slot row: breaks are empty gate pitches; crowding
+    sums, over the slot boundaries, the nets crossing one beyond TRACKS_FREE (squared: one
+    boundary with many nets is what a channel router cannot wire)."""
+    spans = {}
+    for k, slot in enumerate(slots):
+        nets = [slot.net[b] for b in "np" if slot.contacted[b]] if slot.kind == "diff" else [slot.gate_net]
+        for net in nets:
+            if net is not None and net not in supplies:
+                lo, hi = spans.get(net, (k, k))
+                spans[net] = (min(lo, k), max(hi, k))
+    cross = [0] * len(slots)
+    for lo, hi in spans.values():
+        for k in range(lo, hi):
+            cross[k] += 1
+    crowding = sum(max(0, c - TRACKS_FREE) ** 2 for c in cross)
+    breaks = sum(1 for s in slots if s.kind == "gap")
+    return breaks, crowding, sum(hi - lo for lo, hi in spans.values())
+
+
+def _turned(column, n_flip, p_flip):
+    return Column(column.n, column.p, n_flip if column.n else False, p_flip if column.p else False)
+
+
+def searched(cell_name, devices, external: set, supplies: set, keep: int = 24, seed: str = "") -> list:
+    """Candidate placements of a cell too large for the exhaustive search: a simulated
+    annealing over column orders and turns (moves: swap, move, reverse a run, turn one band),
+    priced by diffusion breaks, crowded column boundaries and wirelength; a fixed seed from
+    the cell's name makes it repeatable. Best first, one of each slot row."""
+    import random
+    import zlib
+    columns = pair_columns(devices)
+    rng = random.Random(zlib.crc32((cell_name + seed).encode()))
+    found = {}
+
+    def price(order):
+        slots = slots_of(order)
+        mark_contacts(slots, devices, external | supplies)
+        breaks, crowding, length = routability(slots, supplies)
+        return BREAK_COST * breaks + crowding + length, slots
+
+    def note(order, cost, slots):
+        signature = _signature(slots)
+        if signature in found or _signature(slots[::-1]) in found:
+            return
+        found[signature] = (cost, len(found), list(order), slots)
+
+    for restart in range(ANNEAL_RESTARTS):
+        order = [_turned(c, rng.random() < 0.5, rng.random() < 0.5) for c in columns]
+        rng.shuffle(order)
+        cost, slots = price(order)
+        temperature = 8.0
+        for step in range(ANNEAL_STEPS):
+            trial = list(order)
+            move = rng.randrange(5)
+            i, j = sorted(rng.sample(range(len(trial)), 2)) if len(trial) > 1 else (0, 0)
+            if move == 4:
+                # another pairing: two columns of one gate net trade their PMOS
+                a, b = trial[i], trial[j]
+                if not (a.n and a.p and b.n and b.p and a.gate == b.gate):
+                    continue
+                trial[i] = Column(a.n, b.p, a.n_flip, b.p_flip)
+                trial[j] = Column(b.n, a.p, b.n_flip, a.p_flip)
+            elif move == 0:
+                trial[i], trial[j] = trial[j], trial[i]
+            elif move == 1:
+                trial.insert(j, trial.pop(i))
+            elif move == 2:
+                trial[i:j + 1] = [_turned(c, not c.n_flip, not c.p_flip) for c in reversed(trial[i:j + 1])]
+            else:
+                c = trial[i]
+                band = rng.randrange(2)
+                trial[i] = _turned(c, c.n_flip != (band == 0), c.p_flip != (band == 1))
+            new_cost, new_slots = price(trial)
+            if new_cost <= cost or rng.random() < pow(2.718281828, (cost - new_cost) / temperature):
+                order, cost, slots = trial, new_cost, new_slots
+                note(order, cost, slots)
+            temperature = max(0.3, temperature * 0.999)
+    ranked = sorted(found.values(), key=lambda v: (v[0], v[1]))
+    return [Placement(cell_name, slots, order) for _, _, order, slots in ranked[:keep]]

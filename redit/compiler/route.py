@@ -16,17 +16,21 @@ import heapq
 from dataclasses import dataclass, field
 
 from redit.compiler import CompileError
-from redit.compiler.grid import LEVELS, METAL2, TRACKS
+from redit.compiler.grid import LEVELS, METAL2, METAL2_EXTENDED, TRACKS
 
 ROUNDS = 80              # negotiation rounds before the nets are declared not to fit
 STALL = 40                # rounds without fewer shared nodes before giving up early
 # Metal2 costs several Metal1 steps: it is used only where Metal1 runs out
-COST = {"horizontal": {"A": 1.0, "B": 1.0, "N": 1.3, "P2": 1.3, "P": 1.3, "Mn": 3.0, "Mp": 3.0},
+COST = {"horizontal": {"A": 1.0, "B": 1.0, "N": 1.3, "P2": 1.3, "P": 1.3, "Mn": 3.0, "Mp": 3.0, "MA": 3.0, "MP2": 3.0},
         "vertical": 0.4, "via": 3.0, "metal2_vertical": 3.0,
         "foreign_gate": 2.0,   # taking a channel node over another net's gate
         "cramped": 3.0}        # a node where the net's Metal1 fell short of M1.d last time
 # steps between levels in a diffusion or gap column besides the Metal1 ones
 METAL2_STEPS = (("ns", "Mn", "via"), ("Mn", "Mp", "metal2_vertical"), ("ps", "Mp", "via"))
+# extended: Metal2 over A and P2 too, Via1 from those tracks, Metal2 up a column track by track
+METAL2_STEPS_EXTENDED = (("ns", "Mn", "via"), ("A", "MA", "via"), ("P2", "MP2", "via"), ("ps", "Mp", "via"),
+                         ("Mn", "MA", "metal2_vertical"), ("MA", "MP2", "metal2_vertical"),
+                         ("MP2", "Mp", "metal2_vertical"))
 
 
 @dataclass
@@ -48,8 +52,12 @@ def _vertical_pairs(kind):
 
 
 class Router:
-    def __init__(self, placement, supplies, rigid, cell, pins=(), keep_out=None, avoid=None):
+    def __init__(self, placement, supplies, rigid, cell, pins=(), keep_out=None, avoid=None, extended=False):
         self.placement, self.supplies, self.cell = placement, supplies, cell
+        # extended: two more Metal2 tracks (over A and P2), for cells Metal1 and two cannot wire
+        self.extended = extended
+        self.metal2 = METAL2_EXTENDED if extended else METAL2
+        self.metal2_steps = METAL2_STEPS_EXTENDED if extended else METAL2_STEPS
         self.slots = placement.slots
         self.rigid = rigid               # {(slot, level): net} nodes a strap cannot give up
         # pins must keep a node a block router's Via1 can reach: no Metal2 step of keep_out[level]
@@ -124,20 +132,32 @@ class Router:
 
     def neighbours(self, node):
         k, level = node
-        if level in TRACKS or level in METAL2:
+        if level in TRACKS or level in self.metal2:
             for j in (k - 1, k + 1):
                 if 0 <= j < len(self.slots):
-                    yield (j, level), COST["horizontal"][level]
+                    penalty = self.metal2_penalty.get((j, (level, level)), 0.0) if level in self.metal2 else 0.0
+                    yield (j, level), COST["horizontal"][level] + penalty
         for low, high in _vertical_pairs(self.slots[k].kind):
             if level == low:
                 yield (k, high), COST["vertical"]
             elif level == high:
                 yield (k, low), COST["vertical"]
         if self.slots[k].kind != "gate":
-            for a, b, kind in METAL2_STEPS:
+            for a, b, kind in self.metal2_steps:
                 if level in (a, b):
                     step = tuple(sorted((a, b)))
                     yield (k, b if level == a else a), COST[kind] + self.metal2_penalty.get((k, step), 0.0)
+
+    def step_allowed(self, net, a, b) -> bool:
+        """A Via1 on P2 keeps its landing M1.b from PMOS straps of other nets in its column and
+        the next (they start just above P2); every other step is allowed."""
+        if not self.extended or a[0] != b[0] or {a[1], b[1]} != {"P2", "MP2"}:
+            return True
+        for j in (a[0] - 1, a[0], a[0] + 1):
+            if 0 <= j < len(self.slots) and self.slots[j].kind == "diff" and self.slots[j].contacted["p"] \
+                    and self.slots[j].net["p"] != net:
+                return False
+        return True
 
     def extra(self, net, node) -> float:
         k, level = node
@@ -166,6 +186,9 @@ class Router:
             return False
         far = 2 * k - away
         if not 0 <= far < len(self.slots) or usage.get((far, level), set()) - {net}:
+            return False
+        # a Via1 landing in the column it moves away from is wider than a wire
+        if any(other in usage.get((away, "M" + level), ()) for other in usage.get((away, level), set()) - {net}):
             return False
         others = [(k, other) for other in ("A", "B", "P2") if other != level]
         if any(net in usage.get(n, ()) for n in others):
@@ -214,7 +237,7 @@ class Router:
                     route.append(came[route[-1]])
                 return route[::-1], furthest
             for nxt, step in self.neighbours(node):
-                if nxt in done or not self.legal(fixed, net, nxt):
+                if nxt in done or not self.legal(fixed, net, nxt) or not self.step_allowed(net, node, nxt):
                     continue
                 total = (cost + step + self.extra(net, nxt) + history.get(nxt, 0.0)
                          + pressure * self.crowd(usage, net, nxt))
@@ -253,12 +276,13 @@ class Router:
         usage, history, found = {}, {}, {}
         pressure, fewest, stalled = 0.5, None, 0
         for _ in range(ROUNDS):
+            self.usage = usage      # the last round's node use, kept for a report of where nets met
             for net in nets:
                 for node in found.get(net, ((), ()))[0]:
                     usage[node].discard(net)
                 result, why = self.route_net(fixed, usage, history, pressure, net)
                 if result is None:
-                    raise CompileError(f"{self.cell}: net {net} does not fit: {why}")
+                    raise CompileError(f"{self.cell}: net {net} does not fit: {why}", column=self._middle(net))
                 found[net] = result
                 for node in result[0]:
                     usage.setdefault(node, set()).add(net)
@@ -292,10 +316,10 @@ class Router:
                 break
         if not shared:
             raise CompileError(f"{self.cell}: pins {unreachable} keep this cell's Metal2 beside every node "
-                               f"a block router's via could use")
+                               f"a block router's via could use", column=self._middle(unreachable[0]))
         worst = max(shared, key=lambda n: (len(usage.get(n, ())), n))
         raise CompileError(f"{self.cell}: nets {sorted(usage.get(worst, ()))} still share column {worst[0]} "
-                           f"level {worst[1]} after negotiating: they do not fit")
+                           f"level {worst[1]} after negotiating: they do not fit", column=worst[0])
 
     def pins_without_access(self, found, shifted, usage) -> list:
         """Pins none of whose nodes has room for a via (see reachable_nodes). A moved contact
@@ -311,6 +335,11 @@ class Router:
             if len(reachable_nodes(edges, nodes, self.keep_out)) < self.pins[pin]:
                 missing.append(pin)
         return missing
+
+    def _middle(self, net) -> int:
+        """The slot in the middle of a net's terminals."""
+        columns = sorted(k for g in self.terminals[net] for k, _ in g)
+        return columns[len(columns) // 2]
 
     def _span(self, net):
         columns = [k for g in self.terminals[net] for k, _ in g]
@@ -342,6 +371,9 @@ def reachable_nodes(edge_sets, nodes, keep_out) -> list:
         for (ka, la), (kb, lb) in edges:
             if ka == kb:
                 steps_at.setdefault(ka, set()).add(tuple(sorted((la, lb))))
+            elif la == lb and la in METAL2_EXTENDED:     # Metal2 along a track: (level, level)
+                for k in (ka, kb):
+                    steps_at.setdefault(k, set()).add((la, la))
     return [(k, level) for k, level in sorted(nodes) if level in keep_out and not any(
         steps_at.get(j, set()) & keep_out[level] for j in (k - 1, k, k + 1))]
 
