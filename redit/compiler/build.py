@@ -27,12 +27,16 @@ ACCESS_KEEP_OUT = {"A": {("Mn", "Mp"), ("Mn", "ns")}, "B": {("Mn", "Mp")},
                    "ns": {("Mn", "Mp"), ("Mn", "ns")}, "ps": {("Mn", "Mp"), ("Mp", "ps")}}
 # With the extended Metal2 (tracks over A and P2 too; (level, level) is Metal2 along a track):
 # a via on A or B loses its room to any Metal2 at A's height within a column, a via on B to
-# Metal2 at P2's height too, a via on a strap to the Metal2 track over it and what reaches it
+# Metal2 at P2's height too.
 _AT_A = {("MA", "MA"), ("A", "MA"), ("MA", "Mn"), ("MA", "MP2")}
 _AT_P2 = {("MP2", "MP2"), ("MP2", "P2"), ("MA", "MP2"), ("MP2", "Mp")}
+# Only channel nodes count there: a strap (one Cont wide) is narrower than a Via1 landing.
 ACCESS_KEEP_OUT_EXTENDED = {"A": _AT_A | {("Mn", "ns")}, "B": _AT_A | _AT_P2,
-                            "ns": {("Mn", "Mn"), ("Mn", "ns"), ("MA", "Mn")},
-                            "ps": {("Mp", "Mp"), ("Mp", "ps"), ("MP2", "Mp")}}
+                            # and a Metal2 stub of one pitch leaves the via north, south, east or west
+                            "escape": {"A": [({"MP2"}, (-1, 0, 1)), ({"Mn"}, (-1, 0, 1)),
+                                             ({"MA"}, (2, 3)), ({"MA"}, (-2, -3))],
+                                       "B": [({"MP2", "Mp"}, (-1, 0, 1)), ({"MA", "Mn"}, (-1, 0, 1)),
+                                             ({"MA", "MP2"}, (2, 3)), ({"MA", "MP2"}, (-2, -3))]}}
 
 
 class AreaShort(CompileError):
@@ -109,7 +113,10 @@ class Cell:
                                 self._middle(net))
         self.check_areas()
         for net in self.ports:
-            self._access_pads(net)
+            if not self._access_pads(net) and self.router.extended:
+                raise CompileError(f"{self.name}: pin {net} has no room for a via landing pad", column=self._middle(net))
+        if self.router.extended:
+            self._fill_notches()
         self.draw_pins()
 
     def _area_pad(self, net, need) -> bool:
@@ -163,14 +170,51 @@ class Cell:
         g, r = self.g, self.rules
         landing = r["V1.a"] // 2 + r["V1.c"]
         half_w = landing + r["V1.c1"] + 20      # 165: a landing either way round, and some slack
+        drawn = 0
+        # (extended routes: a pad may sit a little off its column where that keeps the room)
+        offsets = (0, -40, 40, -85, 85) if self.router.extended else (0,)
         for k, level in self.access_nodes(self.routes, net):
             if level not in ("A", "B"):
                 continue
-            x, y = g.x(k), g.y[level]
-            rect = (x - half_w, y - landing, x + half_w, y + landing)
-            inside = rect[0] >= self.t.metal1_edge and rect[2] <= self.width - self.t.metal1_edge
-            if inside and self._clear(net, rect, pin_room=landing - g.half):
-                self.m1(net, *rect)
+            for dx in offsets:
+                x, y = g.x(k) + dx, g.y[level]
+                rect = (x - half_w, y - landing, x + half_w, y + landing)
+                inside = rect[0] >= self.t.metal1_edge and rect[2] <= self.width - self.t.metal1_edge
+                if inside and self._clear(net, rect, pin_room=landing - g.half):
+                    self.m1(net, *rect)
+                    drawn += 1
+                    break
+        return drawn
+
+    def _fill_notches(self):
+        """Where two rectangles of one net face each other closer than M1.b (a via landing or a
+        moved contact's pad is taller than the wire between them), the gap between them is
+        filled, so the net's Metal1 has no notch."""
+        space = self.g.space
+        for net in sorted(self.metal):
+            if net in SUPPLIES:
+                continue
+            changed = True
+            while changed:
+                changed = False
+                rects = list(self.metal[net])
+                for a in rects:
+                    for b in rects:
+                        gap = None
+                        if a[2] < b[0] < a[2] + space:            # b right of a, facing
+                            y0, y1 = max(a[1], b[1]), min(a[3], b[3])
+                            gap = (a[2], y0, b[0], y1) if y1 > y0 else None
+                        elif a[3] < b[1] < a[3] + space:          # b above a, facing
+                            x0, x1 = max(a[0], b[0]), min(a[2], b[2])
+                            gap = (x0, a[3], x1, b[1]) if x1 > x0 else None
+                        if gap is None or _union_area(rects + [gap]) == _union_area(rects):
+                            continue
+                        if self._clear(net, gap, ignore=rects):
+                            self.m1(net, *gap)
+                            changed = True
+                            break
+                    if changed:
+                        break
 
     def _area_after_redraw(self, net):
         self.d = Drawing(self.name)
@@ -190,21 +234,23 @@ class Cell:
     def _candidates(self, hint):
         """Placements of the least width first; then the best few widened by one gate pitch
         at each place, then those once more (generated only when the narrower all failed).
-        A cell too large for the exhaustive search takes its placements from the annealing
-        search instead. Then, for either, the best few widened step by step where the router
-        ran out of room (see _make_room)."""
+        A cell too large for the exhaustive search takes its placements from its hint or the
+        annealing search instead, and skips those steps. Then, for any, the best few widened
+        step by step where the router ran out of room (see _make_room)."""
         external, supplies = set(self.ports), set(SUPPLIES)
-        exhaustive = hint is not None or len(pair_columns(self.devices)) <= SEARCH_LIMIT
-        if exhaustive:
-            bases = level = placements(self.name, self.devices, external, supplies, hint)
+        small = len(hint if hint is not None else pair_columns(self.devices)) <= SEARCH_LIMIT
+        if hint is not None or small:
+            bases = placements(self.name, self.devices, external, supplies, hint)
+        else:
+            bases = searched(self.name, self.devices, external, supplies)
+        if small:
+            level = bases
             yield from level
             for _ in range(SPACERS):
                 level = [w for p in level[:WIDENED]
                          for w in widened(p, self.devices, external, supplies, self.outputs)]
                 level.sort(key=lambda p: not any(set(p.spacers) & self._output_boundaries(p)))
                 yield from level
-        if hint is None:
-            bases = searched(self.name, self.devices, external, supplies)
         yield from self._make_room(bases)
 
     def _make_room(self, bases):
@@ -213,7 +259,9 @@ class Cell:
         crowded place), up to ROOM_SPACERS of them. These routes may use the extended Metal2."""
         self.extended = True
         for base in bases[:ROOM_BASES]:
-            placement = base
+            slots = slots_of(base.columns, spacers=base.spacers)
+            mark_contacts(slots, self.devices, set(self.ports) | set(SUPPLIES), single=True)
+            placement = Placement(base.cell, slots, base.columns, base.spacers)
             for _ in range(ROOM_SPACERS + 1):
                 signature = (_signature(placement.slots), True)
                 if signature not in self.errors:
@@ -236,7 +284,7 @@ class Cell:
         i = min(free, key=lambda i: (abs(gates[i - 1] + gates[i] - 2 * column), i))
         spacers = tuple(sorted(placement.spacers + (i,)))
         slots = slots_of(placement.columns, spacers=spacers)
-        mark_contacts(slots, self.devices, set(self.ports) | set(SUPPLIES))
+        mark_contacts(slots, self.devices, set(self.ports) | set(SUPPLIES), single=True)
         return Placement(placement.cell, slots, placement.columns, spacers)
 
     # ------------------------------------------------------------ pin access
@@ -451,16 +499,27 @@ class Cell:
         r, x, y = self.rules, self.g.x(k), self.g.y[level]
         h = r["V1.a"] // 2
         self.d.rect("Via1", x - h, y - h, x + h, y + h)
-        if level in ("MA", "MP2"):
-            # on a channel track: end caps along it (left and right), both layers; across it the
-            # pads stay within a via landing, as the grid's channel tracks are spaced for
-            self.m1(net, x - h - r["V1.c1"], y - h - r["V1.c"], x + h + r["V1.c1"], y + h + r["V1.c"])
+        if self.router.extended:
+            # Metal2 end caps along the tracks (left and right): pads over the straps then keep
+            # Mn.b from the Metal2 tracks over A and P2
             self.d.rect("Metal2", x - h - r["M2.c1"], y - h - r["M2.c"], x + h + r["M2.c1"], y + h + r["M2.c"])
+        if level in ("MA", "MP2"):
+            # on a channel track: Metal1 end caps along it, across it a via landing, as the
+            # grid's channel tracks are spaced for; over the net's own wire in the next column
+            # (no notch between the landing and a wire leaving that column up or down)
+            track = level[1:]
+            x0, x1 = x - h - r["V1.c1"], x + h + r["V1.c1"]
+            for side in (-1, 1):
+                if (k + side, track) in self.routes.nodes.get(net, ()):
+                    x0, x1 = min(x0, self.node_x((k + side, track)) - self.g.half), \
+                        max(x1, self.node_x((k + side, track)) + self.g.half)
+            self.m1(net, x0, y - h - r["V1.c"], x1, y + h + r["V1.c"])
             return
         m1 = (x - h - r["V1.c"], y - h - r["V1.c1"], x + h + r["V1.c"], y + h + r["V1.c1"])
         self.m1(net, *m1)
-        cap2 = h + r["M2.c1"]          # Metal2 end caps both ways: the wire may leave either way
-        self.d.rect("Metal2", x - cap2, y - cap2, x + cap2, y + cap2)
+        if not self.router.extended:
+            cap2 = h + r["M2.c1"]          # Metal2 end caps both ways: the wire may leave either way
+            self.d.rect("Metal2", x - cap2, y - cap2, x + cap2, y + cap2)
 
     def draw_metal2(self, a, b):
         half = self.rules["Mn.a"] // 2
@@ -567,12 +626,17 @@ class Cell:
     def _clear(self, net, rect, pin_room: int = 0, ignore=()) -> bool:
         """`rect` keeps M1.b from every other net's Metal1, and `pin_room` more from other
         pins' channel wires (where a block router's via widens them)."""
+        landing = self.rules["V1.a"] // 2 + self.rules["V1.c"]
         for other, rects in self.metal.items():
             # the net's own Metal1 it does not touch counts too: a notch under M1.b is an error
             space = self.g.space + (pin_room if other in self.ports and other != net else 0)
             for r in rects:
                 if other == net and r in ignore:
                     continue
+                if self.router.extended and other in self.ports and other != net and r[3] - r[1] >= 2 * landing:
+                    space = self.g.space      # a landing tall already: a via there widens it no more
+                else:
+                    space = self.g.space + (pin_room if other in self.ports and other != net else 0)
                 dx = max(r[0] - rect[2], rect[0] - r[2], 0)
                 dy = max(r[1] - rect[3], rect[1] - r[3], 0)
                 if (other != net or dx or dy) and dx * dx + dy * dy < space * space:

@@ -63,12 +63,10 @@ def grid_for(rules, template, n_width: int, p_width: int, cell: str) -> Grid:
     y["Mn"] = (n_low + n_high) // 2 // 5 * 5
     y["Mp"] = (p_low + p_high) // 2 // 5 * 5
     y["MA"], y["MP2"] = y["A"], y["P2"]
-    # the four Metal2 tracks keep Mn.b between their via pads: square on the straps (M2.c1 all
-    # round), M2.c1 along and M2.c across the track on A and P2
-    pad = {"Mn": rules["V1.a"] // 2 + rules["M2.c1"], "Mp": rules["V1.a"] // 2 + rules["M2.c1"],
-           "MA": rules["V1.a"] // 2 + rules["M2.c"], "MP2": rules["V1.a"] // 2 + rules["M2.c"]}
+    # the four Metal2 tracks keep Mn.b between their via pads (M2.c1 along a track, M2.c across)
+    pad = rules["V1.a"] // 2 + rules["M2.c"]
     for a, b in zip(METAL2_EXTENDED, METAL2_EXTENDED[1:]):
-        if y[b] - y[a] - pad[a] - pad[b] < rules["Mn.b"]:
+        if y[b] - y[a] - 2 * pad < rules["Mn.b"]:
             raise CompileError(f"{cell}: Metal2 tracks {a} and {b} are closer than Mn.b")
     # The moved contact's pad is one Cont wide (M1.c 0 at its sides, end caps up and down);
     # its GatPoly pad must keep Gat.b from the next gate on the side it moves to.

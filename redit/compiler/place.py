@@ -122,7 +122,7 @@ def slots_of(columns, spacers=()) -> list:
     return slots
 
 
-def mark_contacts(slots, devices, external: set):
+def mark_contacts(slots, devices, external: set, single: bool = False):
     """A diffusion slot needs a contact unless its net joins exactly the two devices beside
     it and nothing else (the middle of a series stack)."""
     terminals = {}
@@ -145,6 +145,32 @@ def mark_contacts(slots, devices, external: set):
             inner = (len([d for d in beside if d is not None]) == 2 and terminals[net] == 2
                      and net not in gates and net not in external)
             slot.contacted[band] = not inner
+    if single:
+        _one_contact_per_region(slots, external)
+
+
+def _one_contact_per_region(slots, external: set):
+    """Diffusion kept through a gap is one region: of its two contacted columns, only the one
+    nearer the rest of its net keeps a contact (a supply keeps both: its straps reach the rail)."""
+    where = {}
+    for k, slot in enumerate(slots):
+        if slot.kind == "gate" and slot.gate_net is not None:
+            where.setdefault(slot.gate_net, []).append(k)
+        elif slot.kind == "diff":
+            for band in "np":
+                if slot.net[band] is not None and slot.contacted[band]:
+                    where.setdefault(slot.net[band], []).append(k)
+    for k, slot in enumerate(slots):
+        if slot.kind != "gap":
+            continue
+        for band in "np":
+            net = slot.net[band]
+            if net is None or net in ("VDD", "VSS") or not (slots[k - 1].contacted[band] and slots[k + 1].contacted[band]):
+                continue
+            others = [j for j in where.get(net, ()) if j not in (k - 1, k + 1)]
+            centre = sum(others) / len(others) if others else k
+            drop = k + 1 if abs(k - 1 - centre) <= abs(k + 1 - centre) else k - 1
+            slots[drop].contacted[band] = False
 
 
 def wirelength(slots, supplies) -> int:
@@ -249,6 +275,8 @@ ANNEAL_STEPS = 6000     # moves per restart of the order search (a count: repeat
 ANNEAL_RESTARTS = 4
 TRACKS_FREE = 3         # nets a column boundary carries before the order is charged for crowding
 BREAK_COST = 6.0        # one diffusion break (an empty gate pitch) against slots of wiring
+WALL_FREE = 3           # nets that pass a wall (see routability) before it is charged
+WALL_WEIGHT = 2.0
 
 
 def routability(slots, supplies) -> tuple:
@@ -267,6 +295,13 @@ def routability(slots, supplies) -> tuple:
         for k in range(lo, hi):
             cross[k] += 1
     crowding = sum(max(0, c - TRACKS_FREE) ** 2 for c in cross)
+    # a diffusion column contacted in both bands by one net is a wall across the channel:
+    # the nets passing it have the tracks over the bands and Metal2 only
+    for k, slot in enumerate(slots):
+        net = slot.net["n"]
+        if slot.kind == "diff" and net == slot.net["p"] and net not in supplies and all(slot.contacted.values()):
+            passing = sum(1 for other, (lo, hi) in spans.items() if other != net and lo < k < hi)
+            crowding += WALL_WEIGHT * max(0, passing - WALL_FREE) ** 2
     breaks = sum(1 for s in slots if s.kind == "gap")
     return breaks, crowding, sum(hi - lo for lo, hi in spans.values())
 
@@ -288,7 +323,7 @@ def searched(cell_name, devices, external: set, supplies: set, keep: int = 24, s
 
     def price(order):
         slots = slots_of(order)
-        mark_contacts(slots, devices, external | supplies)
+        mark_contacts(slots, devices, external | supplies, single=True)
         breaks, crowding, length = routability(slots, supplies)
         return BREAK_COST * breaks + crowding + length, slots
 

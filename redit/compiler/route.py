@@ -20,6 +20,10 @@ from redit.compiler.grid import LEVELS, METAL2, METAL2_EXTENDED, TRACKS
 
 ROUNDS = 80              # negotiation rounds before the nets are declared not to fit
 STALL = 40                # rounds without fewer shared nodes before giving up early
+# (first pressure, its growth per round, history added per round to a shared node)
+SCHEDULE = (0.5, 1.3, 1.0)
+SCHEDULE_EXTENDED = (1.0, 1.05, 3.0)   # slower, with more memory: for the crowded cells
+PIN_SEED = 2.0            # extended routes: Metal2 within a column of a pin's terminal costs this more
 # Metal2 costs several Metal1 steps: it is used only where Metal1 runs out
 COST = {"horizontal": {"A": 1.0, "B": 1.0, "N": 1.3, "P2": 1.3, "P": 1.3, "Mn": 3.0, "Mp": 3.0, "MA": 3.0, "MP2": 3.0},
         "vertical": 0.4, "via": 3.0, "metal2_vertical": 3.0,
@@ -31,6 +35,8 @@ METAL2_STEPS = (("ns", "Mn", "via"), ("Mn", "Mp", "metal2_vertical"), ("ps", "Mp
 METAL2_STEPS_EXTENDED = (("ns", "Mn", "via"), ("A", "MA", "via"), ("P2", "MP2", "via"), ("ps", "Mp", "via"),
                          ("Mn", "MA", "metal2_vertical"), ("MA", "MP2", "metal2_vertical"),
                          ("MP2", "Mp", "metal2_vertical"))
+# every Metal2 step of an extended route, as metal2_penalty keys name them ((level, level): along a track)
+METAL2_ALL_STEPS = {tuple(sorted((a, b))) for a, b, _ in METAL2_STEPS_EXTENDED} | {(m, m) for m in METAL2_EXTENDED}
 
 
 @dataclass
@@ -66,11 +72,19 @@ class Router:
         self.pins = dict(pins) if isinstance(pins, dict) else {pin: 1 for pin in pins}
         self.keep_out = keep_out or {}
         self.metal2_penalty = {}         # (column, (level, level)) -> extra cost
+        self.own_metal2 = {}             # pin -> extra cost of its own Metal2 (extended routes)
         # (net, node) pairs priced up from the start: where a net's Metal1 fell short of M1.d
         self.avoid = avoid or {}
         self.runs = self._gate_runs()
         self.run_of = {k: n for n, run in enumerate(self.runs) for k in run}
         self.terminals = self._terminals()
+        if extended:                     # Metal2 near a pin's terminals is dearer from the start
+            for pin in self.pins:
+                for group in self.terminals.get(pin, ()):
+                    for k in {k for k, _ in group}:
+                        for j in (k - 1, k, k + 1):
+                            for step in METAL2_ALL_STEPS:
+                                self.metal2_penalty[(j, step)] = self.metal2_penalty.get((j, step), 0.0) + PIN_SEED
 
     def _gate_runs(self) -> list:
         """Gate slots of one net two apart (one diffusion column between): one poly run."""
@@ -187,8 +201,11 @@ class Router:
         far = 2 * k - away
         if not 0 <= far < len(self.slots) or usage.get((far, level), set()) - {net}:
             return False
-        # a Via1 landing in the column it moves away from is wider than a wire
+        # a Via1 landing in the column it moves away from is wider than a wire; a contact moved
+        # on B reaches down (end caps) near a landing on A in the column it moves toward
         if any(other in usage.get((away, "M" + level), ()) for other in usage.get((away, level), set()) - {net}):
+            return False
+        if level == "B" and any(other in usage.get((far, "MA"), ()) for other in usage.get((far, "A"), set()) - {net}):
             return False
         others = [(k, other) for other in ("A", "B", "P2") if other != level]
         if any(net in usage.get(n, ()) for n in others):
@@ -241,6 +258,8 @@ class Router:
                     continue
                 total = (cost + step + self.extra(net, nxt) + history.get(nxt, 0.0)
                          + pressure * self.crowd(usage, net, nxt))
+                if nxt[1] in self.metal2 and net in self.own_metal2:
+                    total += self.own_metal2[net]
                 if total < best.get(nxt, float("inf")):
                     best[nxt], came[nxt] = total, node
                     heapq.heappush(heap, (total, nxt))
@@ -272,9 +291,10 @@ class Router:
         round; nodes two nets want grow dearer (pressure now, history for good) until no
         node or same-level neighbour pair is shared, or the rounds run out."""
         nets = sorted((n for n in self.terminals if n not in self.supplies), key=lambda n: (-self._span(n), n))
-        fixed = self._fixed()
+        fixed = self.fixed = self._fixed()
         usage, history, found = {}, {}, {}
-        pressure, fewest, stalled = 0.5, None, 0
+        pressure, growth, learn = SCHEDULE_EXTENDED if self.extended else SCHEDULE
+        fewest, stalled = None, 0
         for _ in range(ROUNDS):
             self.usage = usage      # the last round's node use, kept for a report of where nets met
             for net in nets:
@@ -289,7 +309,8 @@ class Router:
             shared = {node for node, users in usage.items() for net in users
                       if self.crowd(usage, net, node)}
             shifted = self.shifts(usage)
-            unreachable = [] if shared else self.pins_without_access(found, shifted, usage)
+            # (extended routes negotiate pin access alongside the sharing, from the first round)
+            unreachable = [] if shared and not self.extended else self.pins_without_access(found, shifted, usage)
             for pin in unreachable:
                 for node in set(found[pin][0]) & set(shifted):   # its moved contact leaves no via room
                     history[node] = history.get(node, 0.0) + 1.0
@@ -297,10 +318,17 @@ class Router:
                     for j in (k - 1, k, k + 1):
                         for step in self.keep_out.get(level, ()):
                             self.metal2_penalty[(j, step)] = self.metal2_penalty.get((j, step), 0.0) + 4.0
+                if self.extended:        # a pin on straps alone reaches the channel in Metal1
+                    self.own_metal2[pin] = self.own_metal2.get(pin, 0.0) + 2.0
+                    for k, level in found[pin][0]:      # and the way out of its vias stays free
+                        if level in ("A", "B"):
+                            for j in range(k - 3, k + 4):
+                                for step in METAL2_ALL_STEPS:
+                                    self.metal2_penalty[(j, step)] = self.metal2_penalty.get((j, step), 0.0) + 1.0
             if not shared and not unreachable:
                 routes = Routes()
                 for net, (nodes, edges) in found.items():
-                    routes.nodes[net], routes.edges[net] = set(nodes), set(edges)
+                    routes.nodes[net], routes.edges[net] = set(nodes), set(edges) | self._bridges(nodes)
                 owner = dict(fixed)
                 owner.update({node: net for net, (nodes, _) in found.items() for node in nodes})
                 routes.owner = owner
@@ -308,8 +336,8 @@ class Router:
                 routes.gate_contacts = self._gate_contacts(routes)
                 return routes
             for node in shared:
-                history[node] = history.get(node, 0.0) + 1.0
-            pressure *= 1.3
+                history[node] = history.get(node, 0.0) + learn
+            pressure *= growth
             trouble = len(shared) + len(unreachable)
             fewest, stalled = (trouble, 0) if fewest is None or trouble < fewest else (fewest, stalled + 1)
             if stalled >= STALL:
@@ -332,9 +360,19 @@ class Router:
             nodes = (nodes - set(shifted)) | {
                 (k + side, level) for (k, level), side in shifted.items() if (k, level) in nodes
                 and not usage.get((k + side, level)) and not usage.get((k + 2 * side, level), set()) - {pin}}
+            if self.extended:      # a free A over its NMOS strap, which grow_access takes too
+                nodes |= {(k, "A") for k, level in nodes if level == "ns" and not usage.get((k, "A"))
+                          and self.legal(self.fixed, pin, (k, "A"))
+                          and not any(usage.get((j, "A"), set()) - {pin} for j in (k - 1, k + 1))}
             if len(reachable_nodes(edges, nodes, self.keep_out)) < self.pins[pin]:
                 missing.append(pin)
         return missing
+
+    def _bridges(self, nodes) -> set:
+        """Edges joining a net's nodes side by side on one track that its tree left apart
+        (two branches meeting): the wire between them, not a notch under the spacing rule."""
+        return {((k, level), (k + 1, level)) for k, level in nodes
+                if (k + 1, level) in nodes and (level in TRACKS or level in self.metal2)}
 
     def _middle(self, net) -> int:
         """The slot in the middle of a net's terminals."""
@@ -365,7 +403,15 @@ class Router:
 
 def reachable_nodes(edge_sets, nodes, keep_out) -> list:
     """The nodes (of levels keep_out names) where a block router's Via1 fits: no Metal2 step
-    keep_out[level] forbids, of any net's `edge_sets`, within a column of the node."""
+    keep_out[level] forbids, of any net's `edge_sets`, within a column of the node. With
+    keep_out["escape"] (level -> [(Metal2 levels, column offsets)], one entry a direction) the
+    via's Metal2 must also leave one way: no Metal2 node of those levels at those offsets (a
+    block router's stub of one pitch, north, south, east or west, keeps its space)."""
+    escape = keep_out.get("escape", {})
+    if escape:
+        metal2 = {node for edges in edge_sets for edge in edges for node in edge if node[1] in METAL2_EXTENDED}
+        free = lambda k, levels, offsets: not any((k + d, m) in metal2 for d in offsets for m in levels)
+        nodes = [n for n in nodes if any(free(n[0], levels, offsets) for levels, offsets in escape.get(n[1], ()))]
     steps_at = {}
     for edges in edge_sets:
         for (ka, la), (kb, lb) in edges:
@@ -374,7 +420,7 @@ def reachable_nodes(edge_sets, nodes, keep_out) -> list:
             elif la == lb and la in METAL2_EXTENDED:     # Metal2 along a track: (level, level)
                 for k in (ka, kb):
                     steps_at.setdefault(k, set()).add((la, la))
-    return [(k, level) for k, level in sorted(nodes) if level in keep_out and not any(
+    return [(k, level) for k, level in sorted(nodes) if level in keep_out and level != "escape" and not any(
         steps_at.get(j, set()) & keep_out[level] for j in (k - 1, k, k + 1))]
 
 
