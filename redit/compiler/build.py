@@ -4,8 +4,9 @@ from pathlib import Path
 
 from redit.compiler import CompileError
 from redit.compiler.devices import transistors
-from redit.compiler.grid import METAL2, grid_for
-from redit.compiler.place import placements, widened
+from redit.compiler.grid import METAL2_EXTENDED as METAL2, grid_for
+from redit.compiler.place import (SEARCH_LIMIT, Placement, _signature, mark_contacts, pair_columns, placements,
+                                  searched, slots_of, widened)
 from redit.compiler.route import COST, Router, grow, grow_access, reachable_nodes
 from redit.layout.draw import Drawing
 from redit.layout.frame import row_frame
@@ -17,18 +18,32 @@ WIDENED = 4              # best placements of one width tried again with one mor
 SPACERS = 2              # gate pitches the compiler may add for room to wire
 OUTPUT_ACCESS = 2        # via-reachable nodes the router keeps on each output pin
 AREA_RETRIES = 3         # routes of one placement that keep more room around a net short of M1.d
+ROOM_BASES = 8           # placements widened where the router ran out of room
+ROOM_SPACERS = 8         # empty gate pitches added that way at most
 # Metal2 steps of this cell that take a pin node's via room away when within one column:
 # Metal2 up the column always; the Via1 onto Mn beside a node at A or on the NMOS strap,
 # onto Mp beside the PMOS strap (those Via1 pads reach within M2 space of the via's Metal2)
 ACCESS_KEEP_OUT = {"A": {("Mn", "Mp"), ("Mn", "ns")}, "B": {("Mn", "Mp")},
                    "ns": {("Mn", "Mp"), ("Mn", "ns")}, "ps": {("Mn", "Mp"), ("Mp", "ps")}}
+# With the extended Metal2 (tracks over A and P2 too; (level, level) is Metal2 along a track):
+# a via on A or B loses its room to any Metal2 at A's height within a column, a via on B to
+# Metal2 at P2's height too.
+_AT_A = {("MA", "MA"), ("A", "MA"), ("MA", "Mn"), ("MA", "MP2")}
+_AT_P2 = {("MP2", "MP2"), ("MP2", "P2"), ("MA", "MP2"), ("MP2", "Mp")}
+# Only channel nodes count there: a strap (one Cont wide) is narrower than a Via1 landing.
+ACCESS_KEEP_OUT_EXTENDED = {"A": _AT_A | {("Mn", "ns")}, "B": _AT_A | _AT_P2,
+                            # and a Metal2 stub of one pitch leaves the via north, south, east or west
+                            "escape": {"A": [({"MP2"}, (-1, 0, 1)), ({"Mn"}, (-1, 0, 1)),
+                                             ({"MA"}, (2, 3)), ({"MA"}, (-2, -3))],
+                                       "B": [({"MP2", "Mp"}, (-1, 0, 1)), ({"MA", "Mn"}, (-1, 0, 1)),
+                                             ({"MA", "MP2"}, (2, 3)), ({"MA", "MP2"}, (-2, -3))]}}
 
 
 class AreaShort(CompileError):
     """A net whose Metal1 stays under M1.d: routing again with room kept for it may help."""
 
-    def __init__(self, net, message):
-        super().__init__(message)
+    def __init__(self, net, message, column=None):
+        super().__init__(message, column)
         self.net = net
 
 
@@ -37,6 +52,8 @@ class Cell:
 
     def __init__(self, subckt, ports, hint=None, outputs=None):
         self.name, self.d = subckt.name, Drawing(subckt.name)
+        self.error, self.errors = None, {}
+        self.extended = False         # the router's extended Metal2 (see Router)
         self.rules, self.t = self.d.rules, sg13g2_template()
         limits = {"n": self.t.nmos_top_max - self.t.nmos_bottom, "p": self.t.pmos_top_max - self.t.pmos_bottom}
         self.devices = transistors(subckt, limits)
@@ -51,6 +68,7 @@ class Cell:
             self.slots = self.placement.slots
             if self._route_and_finish(failures):
                 break
+            self.errors[(_signature(self.slots), self.extended)] = self.error
         else:
             raise CompileError(f"{self.name}: no placement of {self.tried} could be wired; the best one: "
                                f"{failures[0] if failures else 'none'}")
@@ -65,11 +83,13 @@ class Cell:
                 self.finish()
                 return True
             except AreaShort as short:
+                self.error = short
                 failures.append(str(short))
                 for node in self.routes.nodes.get(short.net, ()):
                     if node[1] in ("A", "B"):
                         avoid[(short.net, node)] = avoid.get((short.net, node), 0.0) + COST["cramped"]
             except CompileError as error:
+                self.error = error
                 failures.append(str(error))
                 return False
         return False
@@ -81,17 +101,22 @@ class Cell:
             # made sure of the first
             grow_access(self.router, self.routes, net, self.access_nodes)
             if not self.access_nodes(self.routes, net):
-                raise CompileError(f"{self.name}: pin {net} has no node a block router's via can reach")
+                raise CompileError(f"{self.name}: pin {net} has no node a block router's via can reach",
+                                   column=self._middle(net))
         self.d = Drawing(self.name)
         self.draw()
         need = self.rules.area("M1.d")
         for net in sorted(n for n in self.metal if n not in SUPPLIES and _union_area(self.metal[n]) < need):
             if not self._area_pad(net, need) and not grow(
                     self.router, self.routes, net, lambda n: self._area_after_redraw(n), need):
-                raise AreaShort(net, f"{self.name}: Metal1 of {net} stays under M1.d {need} nm2: no room to grow")
+                raise AreaShort(net, f"{self.name}: Metal1 of {net} stays under M1.d {need} nm2: no room to grow",
+                                self._middle(net))
         self.check_areas()
         for net in self.ports:
-            self._access_pads(net)
+            if not self._access_pads(net) and self.router.extended:
+                raise CompileError(f"{self.name}: pin {net} has no room for a via landing pad", column=self._middle(net))
+        if self.router.extended:
+            self._fill_notches()
         self.draw_pins()
 
     def _area_pad(self, net, need) -> bool:
@@ -145,14 +170,51 @@ class Cell:
         g, r = self.g, self.rules
         landing = r["V1.a"] // 2 + r["V1.c"]
         half_w = landing + r["V1.c1"] + 20      # 165: a landing either way round, and some slack
+        drawn = 0
+        # (extended routes: a pad may sit a little off its column where that keeps the room)
+        offsets = (0, -40, 40, -85, 85) if self.router.extended else (0,)
         for k, level in self.access_nodes(self.routes, net):
             if level not in ("A", "B"):
                 continue
-            x, y = g.x(k), g.y[level]
-            rect = (x - half_w, y - landing, x + half_w, y + landing)
-            inside = rect[0] >= self.t.metal1_edge and rect[2] <= self.width - self.t.metal1_edge
-            if inside and self._clear(net, rect, pin_room=landing - g.half):
-                self.m1(net, *rect)
+            for dx in offsets:
+                x, y = g.x(k) + dx, g.y[level]
+                rect = (x - half_w, y - landing, x + half_w, y + landing)
+                inside = rect[0] >= self.t.metal1_edge and rect[2] <= self.width - self.t.metal1_edge
+                if inside and self._clear(net, rect, pin_room=landing - g.half):
+                    self.m1(net, *rect)
+                    drawn += 1
+                    break
+        return drawn
+
+    def _fill_notches(self):
+        """Where two rectangles of one net face each other closer than M1.b (a via landing or a
+        moved contact's pad is taller than the wire between them), the gap between them is
+        filled, so the net's Metal1 has no notch."""
+        space = self.g.space
+        for net in sorted(self.metal):
+            if net in SUPPLIES:
+                continue
+            changed = True
+            while changed:
+                changed = False
+                rects = list(self.metal[net])
+                for a in rects:
+                    for b in rects:
+                        gap = None
+                        if a[2] < b[0] < a[2] + space:            # b right of a, facing
+                            y0, y1 = max(a[1], b[1]), min(a[3], b[3])
+                            gap = (a[2], y0, b[0], y1) if y1 > y0 else None
+                        elif a[3] < b[1] < a[3] + space:          # b above a, facing
+                            x0, x1 = max(a[0], b[0]), min(a[2], b[2])
+                            gap = (x0, a[3], x1, b[1]) if x1 > x0 else None
+                        if gap is None or _union_area(rects + [gap]) == _union_area(rects):
+                            continue
+                        if self._clear(net, gap, ignore=rects):
+                            self.m1(net, *gap)
+                            changed = True
+                            break
+                    if changed:
+                        break
 
     def _area_after_redraw(self, net):
         self.d = Drawing(self.name)
@@ -165,16 +227,65 @@ class Cell:
                   for c in placement.columns]
         return {i for i in range(1, len(drives)) if drives[i - 1] or drives[i]}
 
+    def _middle(self, net) -> int:
+        nodes = sorted(k for k, _ in self.routes.nodes.get(net, ()))
+        return nodes[len(nodes) // 2] if nodes else None
+
     def _candidates(self, hint):
         """Placements of the least width first; then the best few widened by one gate pitch
-        at each place, then those once more (generated only when the narrower all failed)."""
-        level = placements(self.name, self.devices, set(self.ports), set(SUPPLIES), hint)
-        yield from level
-        for _ in range(SPACERS):
-            level = [w for p in level[:WIDENED]
-                     for w in widened(p, self.devices, set(self.ports), set(SUPPLIES), self.outputs)]
-            level.sort(key=lambda p: not any(set(p.spacers) & self._output_boundaries(p)))
+        at each place, then those once more (generated only when the narrower all failed).
+        A cell too large for the exhaustive search takes its placements from its hint or the
+        annealing search instead, and skips those steps. Then, for any, the best few widened
+        step by step where the router ran out of room (see _make_room)."""
+        external, supplies = set(self.ports), set(SUPPLIES)
+        small = len(hint if hint is not None else pair_columns(self.devices)) <= SEARCH_LIMIT
+        if hint is not None or small:
+            bases = placements(self.name, self.devices, external, supplies, hint)
+        else:
+            bases = searched(self.name, self.devices, external, supplies)
+        if small:
+            level = bases
             yield from level
+            for _ in range(SPACERS):
+                level = [w for p in level[:WIDENED]
+                         for w in widened(p, self.devices, external, supplies, self.outputs)]
+                level.sort(key=lambda p: not any(set(p.spacers) & self._output_boundaries(p)))
+                yield from level
+        yield from self._make_room(bases)
+
+    def _make_room(self, bases):
+        """Each of the best placements routed, and where it fails, routed again with one more
+        empty gate pitch at the column boundary nearest the slot the router named (its most
+        crowded place), up to ROOM_SPACERS of them. These routes may use the extended Metal2."""
+        self.extended = True
+        for base in bases[:ROOM_BASES]:
+            slots = slots_of(base.columns, spacers=base.spacers)
+            mark_contacts(slots, self.devices, set(self.ports) | set(SUPPLIES), single=True)
+            placement = Placement(base.cell, slots, base.columns, base.spacers)
+            for _ in range(ROOM_SPACERS + 1):
+                signature = (_signature(placement.slots), True)
+                if signature not in self.errors:
+                    yield placement
+                error = self.errors.get(signature)
+                if error is None or error.column is None:
+                    break
+                placement = self._spaced_near(placement, error.column)
+                if placement is None:
+                    break
+
+    def _spaced_near(self, placement, column):
+        """The placement with an empty gate pitch added at the free column boundary nearest
+        slot `column`, or None when every boundary has one."""
+        gates = [k for k, slot in enumerate(placement.slots) if slot.kind == "gate"]
+        free = [i for i in range(1, len(placement.columns))
+                if i not in placement.spacers and placement.slots[gates[i] - 2].kind != "gap"]
+        if not free:
+            return None
+        i = min(free, key=lambda i: (abs(gates[i - 1] + gates[i] - 2 * column), i))
+        spacers = tuple(sorted(placement.spacers + (i,)))
+        slots = slots_of(placement.columns, spacers=spacers)
+        mark_contacts(slots, self.devices, set(self.ports) | set(SUPPLIES), single=True)
+        return Placement(placement.cell, slots, placement.columns, spacers)
 
     # ------------------------------------------------------------ pin access
     def route_with_access(self, avoid=None):
@@ -182,13 +293,18 @@ class Cell:
         # an output's strap is its pin: two of its nodes keep via room while routing (an input
         # gets its second beside its gate contact afterwards, grow_access)
         wanted = {pin: OUTPUT_ACCESS if pin in self.outputs else 1 for pin in self.ports}
-        self.router = Router(self.placement, set(SUPPLIES), self._rigid(), self.name, wanted, ACCESS_KEEP_OUT, avoid)
+        self.router = Router(self.placement, set(SUPPLIES), self._rigid(), self.name, wanted, self.keep_out, avoid,
+                             extended=self.extended)
         return self.router.run()
+
+    @property
+    def keep_out(self):
+        return ACCESS_KEEP_OUT_EXTENDED if self.extended else ACCESS_KEEP_OUT
 
     def access_nodes(self, routes, net, extra=None):
         """Nodes of `net` (and `extra`) where a Via1 up to Metal2 fits."""
         nodes = set(routes.nodes.get(net, ())) | ({extra} if extra else set())
-        return reachable_nodes(routes.edges.values(), nodes - set(routes.shifted), ACCESS_KEEP_OUT)
+        return reachable_nodes(routes.edges.values(), nodes - set(routes.shifted), self.keep_out)
 
     # ------------------------------------------------------------ band geometry
     def device_at(self, j, band):
@@ -216,7 +332,7 @@ class Cell:
                 room = min(g.n_strap_top - g.cap, g.n_top - r["Cnt.c"]) - max(g.n_strap_low + g.cap, bottom + r["Cnt.c"])
                 if room < cont:
                     rigid[(k, "N")] = slot.net["n"]
-            if slot.contacted["p"] and slot.net["p"] not in SUPPLIES:
+            if slot.contacted["p"] and slot.net["p"] != "VSS":     # VDD's strap starts above P2 too
                 top = self.band("p", self.width_at(k, "p"))[1]
                 room = min(top - r["Cnt.c"], g.p_strap_top_low - g.cap) - max(g.p_strap_high + g.cap, g.p_bottom + r["Cnt.c"])
                 if room < cont:
@@ -301,6 +417,11 @@ class Cell:
                         top = hi - r["Cnt.c"] + g.cap
                     level = "ps"
                 bottom, top = self._clear_moved_pad(net, k, band, bottom, top)
+                # a strap under a Via1 reaches over its landing (a narrow device's strap is short)
+                track = "Mn" if band == "n" else "Mp"
+                if any({a, b} == {(k, level), (k, track)} for a, b in self.routes.edges.get(net, ())):
+                    reach = r["V1.a"] // 2 + r["V1.c1"]
+                    bottom, top = min(bottom, g.y[track] - reach), max(top, g.y[track] + reach)
                 c_lo = max(bottom + g.cap, lo + r["Cnt.c"])
                 c_hi = min(top - g.cap, hi - r["Cnt.c"])
                 try:
@@ -378,10 +499,27 @@ class Cell:
         r, x, y = self.rules, self.g.x(k), self.g.y[level]
         h = r["V1.a"] // 2
         self.d.rect("Via1", x - h, y - h, x + h, y + h)
+        if self.router.extended:
+            # Metal2 end caps along the tracks (left and right): pads over the straps then keep
+            # Mn.b from the Metal2 tracks over A and P2
+            self.d.rect("Metal2", x - h - r["M2.c1"], y - h - r["M2.c"], x + h + r["M2.c1"], y + h + r["M2.c"])
+        if level in ("MA", "MP2"):
+            # on a channel track: Metal1 end caps along it, across it a via landing, as the
+            # grid's channel tracks are spaced for; over the net's own wire in the next column
+            # (no notch between the landing and a wire leaving that column up or down)
+            track = level[1:]
+            x0, x1 = x - h - r["V1.c1"], x + h + r["V1.c1"]
+            for side in (-1, 1):
+                if (k + side, track) in self.routes.nodes.get(net, ()):
+                    x0, x1 = min(x0, self.node_x((k + side, track)) - self.g.half), \
+                        max(x1, self.node_x((k + side, track)) + self.g.half)
+            self.m1(net, x0, y - h - r["V1.c"], x1, y + h + r["V1.c"])
+            return
         m1 = (x - h - r["V1.c"], y - h - r["V1.c1"], x + h + r["V1.c"], y + h + r["V1.c1"])
         self.m1(net, *m1)
-        cap2 = h + r["M2.c1"]          # Metal2 end caps both ways: the wire may leave either way
-        self.d.rect("Metal2", x - cap2, y - cap2, x + cap2, y + cap2)
+        if not self.router.extended:
+            cap2 = h + r["M2.c1"]          # Metal2 end caps both ways: the wire may leave either way
+            self.d.rect("Metal2", x - cap2, y - cap2, x + cap2, y + cap2)
 
     def draw_metal2(self, a, b):
         half = self.rules["Mn.a"] // 2
@@ -390,7 +528,8 @@ class Cell:
             y = self.g.y[la]
             return self.d.rect("Metal2", self.g.x(ka) - half, y - half, self.g.x(kb) + half, y + half)
         x = self.g.x(ka)
-        return self.d.rect("Metal2", x - half, self.g.y["Mn"] - half, x + half, self.g.y["Mp"] + half)
+        y0, y1 = sorted((self.g.y[la], self.g.y[lb]))
+        return self.d.rect("Metal2", x - half, y0 - half, x + half, y1 + half)
 
     def draw_wires(self):
         g = self.g
@@ -455,15 +594,49 @@ class Cell:
                     if _union_area(island + [rect]) >= need and self._clear(net, rect):
                         self.m1(net, *rect)
                         return True
+        # an island that is no strap (a via landing with its wire between Metal2 runs): one of
+        # its rectangles longer to the left and right (or down and up), as far as the room goes
+        # each way, no longer than it must be
+        for x0, y0, x1, y1 in sorted(island):
+            for first, second in ((lambda g: (x1, y0, x1 + g, y1), lambda g: (x0 - g, y0, x0, y1)),
+                                  (lambda g: (x0, y1, x1, y1 + g), lambda g: (x0, y0 - g, x1, y0))):
+                room = [self._room(net, side, island) for side in (first, second)]
+                taken = []
+                for side, most in zip((first, second), room):
+                    grown = next((g for g in range(5, most + 5, 5) if _union_area(island + taken + [side(g)]) >= need),
+                                 most)
+                    if grown:
+                        taken.append(side(grown))
+                    if taken and _union_area(island + taken) >= need:
+                        for rect in taken:
+                            self.m1(net, *rect)
+                        return True
         return False
 
-    def _clear(self, net, rect, pin_room: int = 0) -> bool:
+    def _room(self, net, side, island) -> int:
+        """How far (5 nm steps, at most two pitches) side(g) stays clear of other Metal1 (the
+        island it grows from aside: it reaches along one of its edges)."""
+        most = 0
+        for grow in range(5, 2 * self.g.pitch, 5):
+            if not self._clear(net, side(grow), ignore=island):
+                break
+            most = grow
+        return most
+
+    def _clear(self, net, rect, pin_room: int = 0, ignore=()) -> bool:
         """`rect` keeps M1.b from every other net's Metal1, and `pin_room` more from other
         pins' channel wires (where a block router's via widens them)."""
+        landing = self.rules["V1.a"] // 2 + self.rules["V1.c"]
         for other, rects in self.metal.items():
             # the net's own Metal1 it does not touch counts too: a notch under M1.b is an error
             space = self.g.space + (pin_room if other in self.ports and other != net else 0)
             for r in rects:
+                if other == net and r in ignore:
+                    continue
+                if self.router.extended and other in self.ports and other != net and r[3] - r[1] >= 2 * landing:
+                    space = self.g.space      # a landing tall already: a via there widens it no more
+                else:
+                    space = self.g.space + (pin_room if other in self.ports and other != net else 0)
                 dx = max(r[0] - rect[2], rect[0] - r[2], 0)
                 dy = max(r[1] - rect[3], rect[1] - r[3], 0)
                 if (other != net or dx or dy) and dx * dx + dy * dy < space * space:

@@ -122,7 +122,7 @@ def slots_of(columns, spacers=()) -> list:
     return slots
 
 
-def mark_contacts(slots, devices, external: set):
+def mark_contacts(slots, devices, external: set, single: bool = False):
     """A diffusion slot needs a contact unless its net joins exactly the two devices beside
     it and nothing else (the middle of a series stack)."""
     terminals = {}
@@ -138,9 +138,39 @@ def mark_contacts(slots, devices, external: set):
             if net is None:
                 continue
             beside = [slots[j].device[band] for j in (k - 1, k + 1) if 0 <= j < len(slots)]
+            # diffusion kept through a gap reaches the device beyond it
+            for j, side in ((k - 1, -1), (k + 1, 1)):
+                if 0 <= j < len(slots) and slots[j].kind == "gap" and slots[j].net[band] == net:
+                    beside.append(slots[j + 2 * side].device[band] if 0 <= j + 2 * side < len(slots) else None)
             inner = (len([d for d in beside if d is not None]) == 2 and terminals[net] == 2
                      and net not in gates and net not in external)
             slot.contacted[band] = not inner
+    if single:
+        _one_contact_per_region(slots, external)
+
+
+def _one_contact_per_region(slots, external: set):
+    """Diffusion kept through a gap is one region: of its two contacted columns, only the one
+    nearer the rest of its net keeps a contact (a supply keeps both: its straps reach the rail)."""
+    where = {}
+    for k, slot in enumerate(slots):
+        if slot.kind == "gate" and slot.gate_net is not None:
+            where.setdefault(slot.gate_net, []).append(k)
+        elif slot.kind == "diff":
+            for band in "np":
+                if slot.net[band] is not None and slot.contacted[band]:
+                    where.setdefault(slot.net[band], []).append(k)
+    for k, slot in enumerate(slots):
+        if slot.kind != "gap":
+            continue
+        for band in "np":
+            net = slot.net[band]
+            if net is None or net in ("VDD", "VSS") or not (slots[k - 1].contacted[band] and slots[k + 1].contacted[band]):
+                continue
+            others = [j for j in where.get(net, ()) if j not in (k - 1, k + 1)]
+            centre = sum(others) / len(others) if others else k
+            drop = k + 1 if abs(k - 1 - centre) <= abs(k + 1 - centre) else k - 1
+            slots[drop].contacted[band] = False
 
 
 def wirelength(slots, supplies) -> int:
@@ -238,3 +268,101 @@ def _hinted(cell_name, devices, hint) -> list:
     if missing:
         raise CompileError(f"{cell_name}: hint leaves out devices {missing}")
     return columns
+
+
+# ------------------------------------------------------------------ search for larger cells
+ANNEAL_STEPS = 6000     # moves per restart of the order search (a count: repeatable)
+ANNEAL_RESTARTS = 4
+TRACKS_FREE = 3         # nets a column boundary carries before the order is charged for crowding
+BREAK_COST = 6.0        # one diffusion break (an empty gate pitch) against slots of wiring
+WALL_FREE = 3           # nets that pass a wall (see routability) before it is charged
+WALL_WEIGHT = 2.0
+
+
+def routability(slots, supplies) -> tuple:
+    """(breaks, crowding, wirelength) of a slot row: breaks are empty gate pitches; crowding
+    sums, over the slot boundaries, the nets crossing one beyond TRACKS_FREE (squared: one
+    boundary with many nets is what a channel router cannot wire)."""
+    spans = {}
+    for k, slot in enumerate(slots):
+        nets = [slot.net[b] for b in "np" if slot.contacted[b]] if slot.kind == "diff" else [slot.gate_net]
+        for net in nets:
+            if net is not None and net not in supplies:
+                lo, hi = spans.get(net, (k, k))
+                spans[net] = (min(lo, k), max(hi, k))
+    cross = [0] * len(slots)
+    for lo, hi in spans.values():
+        for k in range(lo, hi):
+            cross[k] += 1
+    crowding = sum(max(0, c - TRACKS_FREE) ** 2 for c in cross)
+    # a diffusion column contacted in both bands by one net is a wall across the channel:
+    # the nets passing it have the tracks over the bands and Metal2 only
+    for k, slot in enumerate(slots):
+        net = slot.net["n"]
+        if slot.kind == "diff" and net == slot.net["p"] and net not in supplies and all(slot.contacted.values()):
+            passing = sum(1 for other, (lo, hi) in spans.items() if other != net and lo < k < hi)
+            crowding += WALL_WEIGHT * max(0, passing - WALL_FREE) ** 2
+    breaks = sum(1 for s in slots if s.kind == "gap")
+    return breaks, crowding, sum(hi - lo for lo, hi in spans.values())
+
+
+def _turned(column, n_flip, p_flip):
+    return Column(column.n, column.p, n_flip if column.n else False, p_flip if column.p else False)
+
+
+def searched(cell_name, devices, external: set, supplies: set, keep: int = 24, seed: str = "") -> list:
+    """Candidate placements of a cell too large for the exhaustive search: a simulated
+    annealing over column orders and turns (moves: swap, move, reverse a run, turn one band),
+    priced by diffusion breaks, crowded column boundaries and wirelength; a fixed seed from
+    the cell's name makes it repeatable. Best first, one of each slot row."""
+    import random
+    import zlib
+    columns = pair_columns(devices)
+    rng = random.Random(zlib.crc32((cell_name + seed).encode()))
+    found = {}
+
+    def price(order):
+        slots = slots_of(order)
+        mark_contacts(slots, devices, external | supplies, single=True)
+        breaks, crowding, length = routability(slots, supplies)
+        return BREAK_COST * breaks + crowding + length, slots
+
+    def note(order, cost, slots):
+        signature = _signature(slots)
+        if signature in found or _signature(slots[::-1]) in found:
+            return
+        found[signature] = (cost, len(found), list(order), slots)
+
+    for restart in range(ANNEAL_RESTARTS):
+        order = [_turned(c, rng.random() < 0.5, rng.random() < 0.5) for c in columns]
+        rng.shuffle(order)
+        cost, slots = price(order)
+        temperature = 8.0
+        for step in range(ANNEAL_STEPS):
+            trial = list(order)
+            move = rng.randrange(5)
+            i, j = sorted(rng.sample(range(len(trial)), 2)) if len(trial) > 1 else (0, 0)
+            if move == 4:
+                # another pairing: two columns of one gate net trade their PMOS
+                a, b = trial[i], trial[j]
+                if not (a.n and a.p and b.n and b.p and a.gate == b.gate):
+                    continue
+                trial[i] = Column(a.n, b.p, a.n_flip, b.p_flip)
+                trial[j] = Column(b.n, a.p, b.n_flip, a.p_flip)
+            elif move == 0:
+                trial[i], trial[j] = trial[j], trial[i]
+            elif move == 1:
+                trial.insert(j, trial.pop(i))
+            elif move == 2:
+                trial[i:j + 1] = [_turned(c, not c.n_flip, not c.p_flip) for c in reversed(trial[i:j + 1])]
+            else:
+                c = trial[i]
+                band = rng.randrange(2)
+                trial[i] = _turned(c, c.n_flip != (band == 0), c.p_flip != (band == 1))
+            new_cost, new_slots = price(trial)
+            if new_cost <= cost or rng.random() < pow(2.718281828, (cost - new_cost) / temperature):
+                order, cost, slots = trial, new_cost, new_slots
+                note(order, cost, slots)
+            temperature = max(0.3, temperature * 0.999)
+    ranked = sorted(found.values(), key=lambda v: (v[0], v[1]))
+    return [Placement(cell_name, slots, order) for _, _, order, slots in ranked[:keep]]

@@ -17,17 +17,27 @@ import heapq
 from dataclasses import dataclass, field
 
 from redit.compiler import CompileError
-from redit.compiler.grid import LEVELS, METAL2, TRACKS
+from redit.compiler.grid import LEVELS, METAL2, METAL2_EXTENDED, TRACKS
 
 ROUNDS = 80              # negotiation rounds before the nets are declared not to fit
 STALL = 40                # rounds without fewer shared nodes before giving up early
+# (first pressure, its growth per round, history added per round to a shared node)
+SCHEDULE = (0.5, 1.3, 1.0)
+SCHEDULE_EXTENDED = (1.0, 1.05, 3.0)   # slower, with more memory: for the crowded cells
+PIN_SEED = 2.0            # extended routes: Metal2 within a column of a pin's terminal costs this more
 # Metal2 costs several Metal1 steps: it is used only where Metal1 runs out
-COST = {"horizontal": {"A": 1.0, "B": 1.0, "N": 1.3, "P2": 1.3, "P": 1.3, "Mn": 3.0, "Mp": 3.0},
+COST = {"horizontal": {"A": 1.0, "B": 1.0, "N": 1.3, "P2": 1.3, "P": 1.3, "Mn": 3.0, "Mp": 3.0, "MA": 3.0, "MP2": 3.0},
         "vertical": 0.4, "via": 3.0, "metal2_vertical": 3.0,
         "foreign_gate": 2.0,   # taking a channel node over another net's gate
         "cramped": 3.0}        # a node where the net's Metal1 fell short of M1.d last time
 # steps between levels in a diffusion or gap column besides the Metal1 ones
 METAL2_STEPS = (("ns", "Mn", "via"), ("Mn", "Mp", "metal2_vertical"), ("ps", "Mp", "via"))
+# extended: Metal2 over A and P2 too, Via1 from those tracks, Metal2 up a column track by track
+METAL2_STEPS_EXTENDED = (("ns", "Mn", "via"), ("A", "MA", "via"), ("P2", "MP2", "via"), ("ps", "Mp", "via"),
+                         ("Mn", "MA", "metal2_vertical"), ("MA", "MP2", "metal2_vertical"),
+                         ("MP2", "Mp", "metal2_vertical"))
+# every Metal2 step of an extended route, as metal2_penalty keys name them ((level, level): along a track)
+METAL2_ALL_STEPS = {tuple(sorted((a, b))) for a, b, _ in METAL2_STEPS_EXTENDED} | {(m, m) for m in METAL2_EXTENDED}
 
 
 @dataclass
@@ -49,8 +59,12 @@ def _vertical_pairs(kind):
 
 
 class Router:
-    def __init__(self, placement, supplies, rigid, cell, pins=(), keep_out=None, avoid=None):
+    def __init__(self, placement, supplies, rigid, cell, pins=(), keep_out=None, avoid=None, extended=False):
         self.placement, self.supplies, self.cell = placement, supplies, cell
+        # extended: two more Metal2 tracks (over A and P2), for cells Metal1 and two cannot wire
+        self.extended = extended
+        self.metal2 = METAL2_EXTENDED if extended else METAL2
+        self.metal2_steps = METAL2_STEPS_EXTENDED if extended else METAL2_STEPS
         self.slots = placement.slots
         self.rigid = rigid               # {(slot, level): net} nodes a strap cannot give up
         # pins must keep a node a block router's Via1 can reach: no Metal2 step of keep_out[level]
@@ -59,11 +73,19 @@ class Router:
         self.pins = dict(pins) if isinstance(pins, dict) else {pin: 1 for pin in pins}
         self.keep_out = keep_out or {}
         self.metal2_penalty = {}         # (column, (level, level)) -> extra cost
+        self.own_metal2 = {}             # pin -> extra cost of its own Metal2 (extended routes)
         # (net, node) pairs priced up from the start: where a net's Metal1 fell short of M1.d
         self.avoid = avoid or {}
         self.runs = self._gate_runs()
         self.run_of = {k: n for n, run in enumerate(self.runs) for k in run}
         self.terminals = self._terminals()
+        if extended:                     # Metal2 near a pin's terminals is dearer from the start
+            for pin in self.pins:
+                for group in self.terminals.get(pin, ()):
+                    for k in {k for k, _ in group}:
+                        for j in (k - 1, k, k + 1):
+                            for step in METAL2_ALL_STEPS:
+                                self.metal2_penalty[(j, step)] = self.metal2_penalty.get((j, step), 0.0) + PIN_SEED
 
     def _gate_runs(self) -> list:
         """Gate slots of one net two apart (one diffusion column between): one poly run."""
@@ -125,20 +147,32 @@ class Router:
 
     def neighbours(self, node):
         k, level = node
-        if level in TRACKS or level in METAL2:
+        if level in TRACKS or level in self.metal2:
             for j in (k - 1, k + 1):
                 if 0 <= j < len(self.slots):
-                    yield (j, level), COST["horizontal"][level]
+                    penalty = self.metal2_penalty.get((j, (level, level)), 0.0) if level in self.metal2 else 0.0
+                    yield (j, level), COST["horizontal"][level] + penalty
         for low, high in _vertical_pairs(self.slots[k].kind):
             if level == low:
                 yield (k, high), COST["vertical"]
             elif level == high:
                 yield (k, low), COST["vertical"]
         if self.slots[k].kind != "gate":
-            for a, b, kind in METAL2_STEPS:
+            for a, b, kind in self.metal2_steps:
                 if level in (a, b):
                     step = tuple(sorted((a, b)))
                     yield (k, b if level == a else a), COST[kind] + self.metal2_penalty.get((k, step), 0.0)
+
+    def step_allowed(self, net, a, b) -> bool:
+        """A Via1 on P2 keeps its landing M1.b from PMOS straps of other nets in its column and
+        the next (they start just above P2); every other step is allowed."""
+        if not self.extended or a[0] != b[0] or {a[1], b[1]} != {"P2", "MP2"}:
+            return True
+        for j in (a[0] - 1, a[0], a[0] + 1):
+            if 0 <= j < len(self.slots) and self.slots[j].kind == "diff" and self.slots[j].contacted["p"] \
+                    and self.slots[j].net["p"] != net:
+                return False
+        return True
 
     def extra(self, net, node) -> float:
         k, level = node
@@ -167,6 +201,12 @@ class Router:
             return False
         far = 2 * k - away
         if not 0 <= far < len(self.slots) or usage.get((far, level), set()) - {net}:
+            return False
+        # a Via1 landing in the column it moves away from is wider than a wire; a contact moved
+        # on B reaches down (end caps) near a landing on A in the column it moves toward
+        if any(other in usage.get((away, "M" + level), ()) for other in usage.get((away, level), set()) - {net}):
+            return False
+        if level == "B" and any(other in usage.get((far, "MA"), ()) for other in usage.get((far, "A"), set()) - {net}):
             return False
         others = [(k, other) for other in ("A", "B", "P2") if other != level]
         if any(net in usage.get(n, ()) for n in others):
@@ -215,10 +255,12 @@ class Router:
                     route.append(came[route[-1]])
                 return route[::-1], furthest
             for nxt, step in self.neighbours(node):
-                if nxt in done or not self.legal(fixed, net, nxt):
+                if nxt in done or not self.legal(fixed, net, nxt) or not self.step_allowed(net, node, nxt):
                     continue
                 total = (cost + step + self.extra(net, nxt) + history.get(nxt, 0.0)
                          + pressure * self.crowd(usage, net, nxt))
+                if nxt[1] in self.metal2 and net in self.own_metal2:
+                    total += self.own_metal2[net]
                 if total < best.get(nxt, float("inf")):
                     best[nxt], came[nxt] = total, node
                     heapq.heappush(heap, (total, nxt))
@@ -250,23 +292,26 @@ class Router:
         round; nodes two nets want grow dearer (pressure now, history for good) until no
         node or same-level neighbour pair is shared, or the rounds run out."""
         nets = sorted((n for n in self.terminals if n not in self.supplies), key=lambda n: (-self._span(n), n))
-        fixed = self._fixed()
+        fixed = self.fixed = self._fixed()
         usage, history, found = {}, {}, {}
-        pressure, fewest, stalled = 0.5, None, 0
+        pressure, growth, learn = SCHEDULE_EXTENDED if self.extended else SCHEDULE
+        fewest, stalled = None, 0
         for _ in range(ROUNDS):
+            self.usage = usage      # the last round's node use, kept for a report of where nets met
             for net in nets:
                 for node in found.get(net, ((), ()))[0]:
                     usage[node].discard(net)
                 result, why = self.route_net(fixed, usage, history, pressure, net)
                 if result is None:
-                    raise CompileError(f"{self.cell}: net {net} does not fit: {why}")
+                    raise CompileError(f"{self.cell}: net {net} does not fit: {why}", column=self._middle(net))
                 found[net] = result
                 for node in result[0]:
                     usage.setdefault(node, set()).add(net)
             shared = {node for node, users in usage.items() for net in users
                       if self.crowd(usage, net, node)}
             shifted = self.shifts(usage)
-            unreachable = [] if shared else self.pins_without_access(found, shifted, usage)
+            # (extended routes negotiate pin access alongside the sharing, from the first round)
+            unreachable = [] if shared and not self.extended else self.pins_without_access(found, shifted, usage)
             for pin in unreachable:
                 for node in set(found[pin][0]) & set(shifted):   # its moved contact leaves no via room
                     history[node] = history.get(node, 0.0) + 1.0
@@ -274,10 +319,17 @@ class Router:
                     for j in (k - 1, k, k + 1):
                         for step in self.keep_out.get(level, ()):
                             self.metal2_penalty[(j, step)] = self.metal2_penalty.get((j, step), 0.0) + 4.0
+                if self.extended:        # a pin on straps alone reaches the channel in Metal1
+                    self.own_metal2[pin] = self.own_metal2.get(pin, 0.0) + 2.0
+                    for k, level in found[pin][0]:      # and the way out of its vias stays free
+                        if level in ("A", "B"):
+                            for j in range(k - 3, k + 4):
+                                for step in METAL2_ALL_STEPS:
+                                    self.metal2_penalty[(j, step)] = self.metal2_penalty.get((j, step), 0.0) + 1.0
             if not shared and not unreachable:
                 routes = Routes()
                 for net, (nodes, edges) in found.items():
-                    routes.nodes[net], routes.edges[net] = set(nodes), set(edges)
+                    routes.nodes[net], routes.edges[net] = set(nodes), set(edges) | self._bridges(nodes)
                 owner = dict(fixed)
                 owner.update({node: net for net, (nodes, _) in found.items() for node in nodes})
                 routes.owner = owner
@@ -285,18 +337,18 @@ class Router:
                 routes.gate_contacts = self._gate_contacts(routes)
                 return routes
             for node in shared:
-                history[node] = history.get(node, 0.0) + 1.0
-            pressure *= 1.3
+                history[node] = history.get(node, 0.0) + learn
+            pressure *= growth
             trouble = len(shared) + len(unreachable)
             fewest, stalled = (trouble, 0) if fewest is None or trouble < fewest else (fewest, stalled + 1)
             if stalled >= STALL:
                 break
         if not shared:
             raise CompileError(f"{self.cell}: pins {unreachable} keep this cell's Metal2 beside every node "
-                               f"a block router's via could use")
+                               f"a block router's via could use", column=self._middle(unreachable[0]))
         worst = max(shared, key=lambda n: (len(usage.get(n, ())), n))
         raise CompileError(f"{self.cell}: nets {sorted(usage.get(worst, ()))} still share column {worst[0]} "
-                           f"level {worst[1]} after negotiating: they do not fit")
+                           f"level {worst[1]} after negotiating: they do not fit", column=worst[0])
 
     def pins_without_access(self, found, shifted, usage) -> list:
         """Pins none of whose nodes has room for a via (see reachable_nodes). A moved contact
@@ -309,9 +361,24 @@ class Router:
             nodes = (nodes - set(shifted)) | {
                 (k + side, level) for (k, level), side in shifted.items() if (k, level) in nodes
                 and not usage.get((k + side, level)) and not usage.get((k + 2 * side, level), set()) - {pin}}
+            if self.extended:      # a free A over its NMOS strap, which grow_access takes too
+                nodes |= {(k, "A") for k, level in nodes if level == "ns" and not usage.get((k, "A"))
+                          and self.legal(self.fixed, pin, (k, "A"))
+                          and not any(usage.get((j, "A"), set()) - {pin} for j in (k - 1, k + 1))}
             if len(reachable_nodes(edges, nodes, self.keep_out)) < self.pins[pin]:
                 missing.append(pin)
         return missing
+
+    def _bridges(self, nodes) -> set:
+        """Edges joining a net's nodes side by side on one track that its tree left apart
+        (two branches meeting): the wire between them, not a notch under the spacing rule."""
+        return {((k, level), (k + 1, level)) for k, level in nodes
+                if (k + 1, level) in nodes and (level in TRACKS or level in self.metal2)}
+
+    def _middle(self, net) -> int:
+        """The slot in the middle of a net's terminals."""
+        columns = sorted(k for g in self.terminals[net] for k, _ in g)
+        return columns[len(columns) // 2]
 
     def _span(self, net):
         columns = [k for g in self.terminals[net] for k, _ in g]
@@ -337,13 +404,24 @@ class Router:
 
 def reachable_nodes(edge_sets, nodes, keep_out) -> list:
     """The nodes (of levels keep_out names) where a block router's Via1 fits: no Metal2 step
-    keep_out[level] forbids, of any net's `edge_sets`, within a column of the node."""
+    keep_out[level] forbids, of any net's `edge_sets`, within a column of the node. With
+    keep_out["escape"] (level -> [(Metal2 levels, column offsets)], one entry a direction) the
+    via's Metal2 must also leave one way: no Metal2 node of those levels at those offsets (a
+    block router's stub of one pitch, north, south, east or west, keeps its space)."""
+    escape = keep_out.get("escape", {})
+    if escape:
+        metal2 = {node for edges in edge_sets for edge in edges for node in edge if node[1] in METAL2_EXTENDED}
+        free = lambda k, levels, offsets: not any((k + d, m) in metal2 for d in offsets for m in levels)
+        nodes = [n for n in nodes if any(free(n[0], levels, offsets) for levels, offsets in escape.get(n[1], ()))]
     steps_at = {}
     for edges in edge_sets:
         for (ka, la), (kb, lb) in edges:
             if ka == kb:
                 steps_at.setdefault(ka, set()).add(tuple(sorted((la, lb))))
-    return [(k, level) for k, level in sorted(nodes) if level in keep_out and not any(
+            elif la == lb and la in METAL2_EXTENDED:     # Metal2 along a track: (level, level)
+                for k in (ka, kb):
+                    steps_at.setdefault(k, set()).add((la, la))
+    return [(k, level) for k, level in sorted(nodes) if level in keep_out and level != "escape" and not any(
         steps_at.get(j, set()) & keep_out[level] for j in (k - 1, k, k + 1))]
 
 
