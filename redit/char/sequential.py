@@ -25,8 +25,8 @@ from redit.char.seqmodel import Behaviour
 from redit.kit import run_dir
 
 SOURCES = ("schematic", "extracted")
-# the layouts of the sequential cells do not exist yet: flip to "extracted" when they do
-SOURCE = os.environ.get("REDIT_SEQ_NETLIST", "schematic")
+# the layouts exist: their Magic extraction, like the combinational cells
+SOURCE = os.environ.get("REDIT_SEQ_NETLIST", "extracted")
 CONSTRAINT_POINTS = 3     # slews per constraint table axis (3 x 3 tables), see constraint_slews
 SIDES = "first"           # one sensitising state per constrained pin and edge (see seqconstraint.items)
 WIDEN = 3                 # times a bracket whose ends do not fail/pass is doubled before giving up
