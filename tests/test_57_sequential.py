@@ -14,7 +14,7 @@ import numpy as np
 import pytest
 
 from redit.catalog import CELLS, SEQUENTIAL
-from redit.char import (libparse, liberty, netlist, ngspice, seqbench, seqchecks, seqconstraint, seqfunctional,
+from redit.char import (kitref, libparse, liberty, netlist, ngspice, seqbench, seqchecks, seqconstraint, seqfunctional,
                         seqliberty, sequential)
 from redit.char import checks
 from redit.char.corners import CORNERS, TYPICAL, corner
@@ -366,7 +366,8 @@ def test_batched_probes_equal_separate_runs(kit_root):
     folder = checks.test_folder("sequential", "batch")
     probes = []
     for n, item in enumerate(items):
-        search = seqconstraint.Search(item, *seqconstraint.bracket(item))
+        search = seqconstraint.Search(item, *seqconstraint.bracket(item),
+                                      load=seqconstraint.constraint_load(kitref.grid(spec.name)[1]))
         for m, x in enumerate((search.hi, search.lo)):       # one that passes, one that fails
             probes.append(seqconstraint.probe_deck(beh, netlist_of(spec.name), TYPICAL, search, x,
                                                    folder / f"single_{n}_{m}", "probe")[0])

@@ -85,11 +85,13 @@ class DeckText:
     def source(self, k: str, pin: str) -> str:
         return f"v{k}_{self.spec.inputs.index(pin)}"
 
-    def delay(self, name, k, pin, pin_dir, out_dir, after):
-        """50% of `pin` (its first `pin_dir` edge after `after`) to 50% of the output."""
+    def delay(self, name, k, pin, pin_dir, out_dir, after, last=False):
+        """50% of `pin` (its first `pin_dir` edge after `after`) to 50% of the output (its
+        first `out_dir` crossing after `after`, or with `last` its last one: the arrival of
+        an output that glitched on its way)."""
         self.measures.append(
             f".meas tran {name} trig v({self.node(k, pin)}) val={self.mid:g} {pin_dir}=1 td={after:.9g} "
-            f"targ v(q{k}) val={self.mid:g} {out_dir}=1 td={after:.9g}")
+            f"targ v(q{k}) val={self.mid:g} {out_dir}={'LAST' if last else 1} td={after:.9g}")
 
     def transition(self, name, k, out_dir, after):
         first, last = (self.low, self.high) if out_dir == "rise" else (self.high, self.low)
@@ -301,8 +303,28 @@ def still_states(beh):
     return found
 
 
+def idle_states(beh):
+    """(side, q) of a flip-flop's clock where its rising edge would move Q (the data differ
+    from Q): the clock's falling edge there (the data moved while the clock was high) leaves Q
+    where it is and is the `fall_power` of that state (the kit's CLK groups with D != Q).
+    A latch has none: its enable cannot fall with the data differing from Q (an open latch
+    shows its data)."""
+    if beh.group != "ff":
+        return []
+    found = []
+    others = [p for p in beh.spec.inputs if p != beh.clock]
+    for side in logic.states(others):
+        side = {p: side[p] for p in others}
+        low = {**side, beh.clock: 0}
+        for q in (0, 1):
+            if beh.consistent(low, q) and beh.step(low, {**side, beh.clock: 1}, q) != q:
+                found.append((side, q))
+    return found
+
+
 def pin_power(beh, netlist, corner, slews, load, folder, label):
-    """Supply energy of each still toggle (still_states) at each slew."""
+    """Supply energy of each still toggle (still_states) at each slew, and of a flip-flop's
+    clock falling in each idle_states state."""
     spec, vdd = beh.spec, corner.vdd
     text = DeckText(spec, netlist, corner, f"{spec.name} {corner.label} input-pin power")
     half = half_period(slews)
@@ -321,6 +343,15 @@ def pin_power(beh, netlist, corner, slews, load, folder, label):
             keys[(n, i)] = k
             text.charge(f"er{k}", f"vdd{k}", t1 - r / 2, t2 - r / 2)
             text.charge(f"ef{k}", f"vdd{k}", t2 - r / 2, stop)
+    idle = idle_states(beh)
+    for n, (side, q) in enumerate(idle):
+        for i, slew in enumerate(slews):
+            r = ramp(slew)
+            stim = preset(beh, {**side, beh.clock: 1}, q)
+            stim.set(beh.clock, 0, t1, slew)
+            k = text.add(Dut(stim, load, supply=True))
+            keys[("idle", n, i)] = k
+            text.charge(f"ef{k}", f"vdd{k}", t1 - r / 2, t2 - r / 2)
 
     def collect(values):
         out = []
@@ -328,6 +359,10 @@ def pin_power(beh, netlist, corner, slews, load, folder, label):
             energy = {"rise_power": [-values[f"er{keys[(n, i)]}"] * vdd * 1e12 for i, _ in enumerate(slews)],
                       "fall_power": [-values[f"ef{keys[(n, i)]}"] * vdd * 1e12 for i, _ in enumerate(slews)]}
             out.append((pin, beh.when(side, q if with_q else None), energy))
+        for n, (side, q) in enumerate(idle):
+            energy = {"rise_power": [0.0 for _ in slews],
+                      "fall_power": [-values[f"ef{keys[('idle', n, i)]}"] * vdd * 1e12 for i, _ in enumerate(slews)]}
+            out.append((beh.clock, beh.when(side, q), energy))
         return out
 
     return text.deck(folder, stop, label), collect

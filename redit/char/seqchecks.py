@@ -9,7 +9,7 @@ criterion); further out (`capture_margin`) the cell must store the wrong value o
 import re
 from pathlib import Path
 
-from redit.char import libparse, ngspice, seqconstraint
+from redit.char import kitref, libparse, ngspice, seqconstraint
 from redit.char.seqconstraint import Item, Search
 from redit.char.seqmodel import Behaviour
 from redit.char.sequential import passes
@@ -56,7 +56,7 @@ def simulate(spec, netlist: Path, corner, item: Item, offsets_ns, folder: Path) 
     """[(meets the criterion, stores the right value)] at each offset (ns), the push-out
     reference taken at the top of the item's bracket as in the characterisation."""
     beh = Behaviour(spec)
-    search = Search(item, *seqconstraint.bracket(item))
+    search = Search(item, *seqconstraint.bracket(item), load=seqconstraint.constraint_load(kitref.grid(spec.name)[1]))
     decks = [seqconstraint.probe_deck(beh, netlist, corner, search, search.hi, folder / "top", "top")]
     decks += [seqconstraint.probe_deck(beh, netlist, corner, search, x * 1e-9, folder / f"x{n}", f"x={x}")
               for n, x in enumerate(offsets_ns)]

@@ -6,13 +6,16 @@ so that a larger x is always easier (setup: data x before the clock; hold: data 
 recovery: the clear released x before the clock; removal: x after it; pulse: x wide).
 
 Criterion (doc/liberty_conventions.md states it):
-  push-out  (flop setup and hold, recovery, latch setup): the output reaches the value the
-            cell must store, its delay from the clock (latch setup: from the data edge) is
-            at most 10% over the same delay with the offset at the top of the bracket (the
-            data edge far from the clock), and the output ends at that value;
+  push-out  (flop setup and hold, recovery, latch setup, pulse widths): the output reaches
+            the value the cell must store, its delay (50% to the output's LAST 50% crossing
+            towards that value) from the clock (latch setup: from the data edge; a pulse:
+            from its storing edge, the clear's asserting edge) is at most 10% over the same
+            delay with the offset at the top of the bracket, and the output ends at that value;
   held      (latch hold, removal): the output never moves more than 10% of VDD from the value
-            it holds, and ends there;
-  stored    (pulse widths): the output ends at the value the pulse must store (or clear to).
+            it holds, and ends there.
+The output carries the smallest load of the cell's delay tables (constraint_load). A pulse is
+no narrower than its ramps' full 0-100% time (a narrower one never reaches the rail, which no
+driver at that slew does): its bracket starts there, and where that passes it is the answer.
 The driver (redit.char.sequential) simulates the top of each bracket first (it must pass;
 its delay is the push-out reference), then STEPS bisection rounds of one probe per search,
 then the bottom of any bracket that never failed; a bracket whose ends do not hold is
@@ -53,13 +56,24 @@ class Search:
     history: list = field(default_factory=list)   # (x, passed)
     folder: object = None       # where its probes run
     owner: tuple = None         # (Behaviour, netlist, corner, result) for the driver
+    load: float = None          # pF on the output (constraint_load of the cell's loads)
+
+
+def constraint_load(loads) -> float:
+    """pF on the output while constraints and pulse widths are searched: the smallest load
+    of the cell's delay tables (index_2[0]), the one a reader of the file can see."""
+    return float(min(loads))
+
+
+def is_pulse(item) -> bool:
+    return item.kind in ("pulse_high", "pulse_low", "clear_pulse")
 
 
 def bracket(item: Item) -> tuple:
     """(lo, hi) in s, scaled with the ramps: wide enough for every cell and corner seen
     (the driver doubles it where its ends do not hold)."""
-    if item.kind.startswith("pulse") or item.kind == "clear_pulse":
-        return 0.0, 0.3e-9 + ramp(item.slew)
+    if is_pulse(item):
+        return ramp(item.slew), 0.3e-9 + ramp(item.slew)
     width = 0.3e-9 + 0.3 * (ramp(item.slew) + ramp(item.clock_slew))
     return -width, width
 
@@ -87,9 +101,11 @@ def items(beh, slews, sides="all") -> list:
         for clock in (0, 1):
             found += [Item("clear_pulse", pin, "fall" if active == 0 else "rise", ((beh.clock, clock),), s, s)
                       for s in slews]
-    found += [Item("pulse_high", beh.clock, "rise", (), s, s) for s in slews]
+    # clock pulses storing 1 and storing 0 (the table holds the worst)
+    out = beh.spec.outputs[0]
+    found += [Item("pulse_high", beh.clock, "rise", ((out, q),), s, s) for q in (1, 0) for s in slews]
     if beh.group == "ff":
-        found += [Item("pulse_low", beh.clock, "fall", (), s, s) for s in slews]
+        found += [Item("pulse_low", beh.clock, "fall", ((out, q),), s, s) for q in (1, 0) for s in slews]
     return found
 
 
@@ -141,33 +157,35 @@ class Probe:
             stim.set(cpin, 1 - active, t + x, item.slew)
             return stim, 0, "held", None
         if item.kind == "pulse_high":
-            stim = preset(beh, beh.resting(beh.load_inputs(1), 0), 0)
+            q = side[beh.spec.outputs[0]]
+            stim = preset(beh, beh.resting(beh.load_inputs(q), 0), 1 - q)
             stim.set(clock, 1, t, item.slew)
             stim.set(clock, 0, t + x, item.slew)
-            return stim, 1, "stored", None
+            return stim, q, "push-out", (clock, "rise", t)
         if item.kind == "pulse_low":
-            stim = preset(beh, beh.resting(beh.load_inputs(0), 1), 0)
-            stim.state(beh.load_inputs(1), READY)
+            q = side[beh.spec.outputs[0]]
+            stim = preset(beh, beh.resting(beh.load_inputs(1 - q), 1), 1 - q)
+            stim.state(beh.load_inputs(q), READY)
             stim.set(clock, 0, t, item.slew)
             stim.set(clock, 1, t + x, item.slew)
-            return stim, 1, "stored", None
+            return stim, q, "push-out", (clock, "rise", t + x)
         if item.kind == "clear_pulse":
             (cpin, active), = beh.clear_active().items()
             stim = preset(beh, beh.resting(beh.load_inputs(1), side[clock]), 1)
             stim.set(cpin, active, t, item.slew)
             stim.set(cpin, 1 - active, t + x, item.slew)
-            return stim, 0, "stored", None
+            return stim, 0, "push-out", (cpin, item.direction, t)
         raise ValueError(f"unknown constraint kind {item.kind}")
 
 
-def timing(beh, item: Item, x: float) -> tuple:
+def timing(beh, item: Item, x: float, load: float) -> tuple:
     """(t_edge, stop) for one probe: its earliest measured edge starts LEAD after READY,
     the run ends SETTLE_AFTER past the end of its last ramp."""
     provisional = 1e-6
     measured = [e for e in Probe(beh, item, x, provisional).stim.edges if e.t50 > READY]
     start = min(e.t50 - ramp(e.slew) / 2 for e in measured) - provisional
     end = max(e.t50 + ramp(e.slew) / 2 for e in measured) - provisional
-    t = seqbench.settled([LOAD]) + LEAD - start
+    t = seqbench.settled([load]) + LEAD - start
     return t, t + end + SETTLE_AFTER
 
 
@@ -175,21 +193,23 @@ def probe_deck(beh, netlist, corner, search: Search, x: float, folder, label, re
     """A deck of one probe: (deck, judge), judge(values) -> (ok, delay s or None): ok holds the
     level and hold criteria; the push-out test (it needs the search's reference) is left to
     the caller, given the delay."""
-    item = search.item
-    t, stop = timing(beh, item, x)
+    item, load = search.item, search.load
+    if load is None:
+        raise ValueError(f"{item.label}: the search has no output load (constraint_load)")
+    t, stop = timing(beh, item, x, load)
     probe = Probe(beh, item, x, t)
     text = DeckText(beh.spec, netlist, corner, label)
     if reltol:
         text.lines = [line.replace("reltol=1e-5", f"reltol={reltol:g}") for line in text.lines]
     vdd = corner.vdd
-    k = text.add(Dut(probe.stim, LOAD))
+    k = text.add(Dut(probe.stim, load))
     text.at(f"v{k}", k, stop - FINAL_BEFORE)
     if probe.criterion == "push-out":
         pin, direction, when = probe.trigger
         out_dir = "rise" if probe.expect else "fall"
         # nothing moves between the settled preset and the measured edges, so the first
         # crossings after it count
-        text.delay(f"d{k}", k, pin, direction, out_dir, seqbench.settled([LOAD]))
+        text.delay(f"d{k}", k, pin, direction, out_dir, seqbench.settled([load]), last=True)
     elif probe.criterion == "held":
         text.extreme(f"m{k}", k, "max" if probe.expect == 0 else "min", t - ramp(item.clock_slew) / 2, stop)
 
@@ -212,7 +232,6 @@ def probe_deck(beh, netlist, corner, search: Search, x: float, folder, label, re
     return text.deck(folder, stop, label), judge
 
 
-LOAD = 0.010          # pF on the output while constraints are measured (the kit's 10 fF reference)
 GLITCH_END = 0.10     # the output's final level within 10% of VDD of the rail it must reach
 FINAL_BEFORE = 0.1e-9 # s: the final level is read this long before the end of the run
 LEAD = 0.2e-9         # s: from READY to the start of a probe's first measured ramp

@@ -7,8 +7,8 @@
              (positive_unate, cell_fall and fall_transition only); the latch's D->Q
              (combinational, positive_unate); internal_power per related pin.
   clock pin: clock : true; min_pulse_width (rise_constraint = high pulse, fall_constraint =
-             low pulse); internal_power per state with `when` (rise_power 0 in the states
-             where the edge moves Q: the Q arc holds that energy) and, unlike the kit, no
+             low pulse); internal_power per state with `when` over the delay slews (rise_power 0
+             in the states where the edge moves Q: the Q arc holds that energy) and, unlike the kit, no
              unconditional group (OpenSTA would add it on top: see pin_power_groups).
   data pins: setup_/hold_rising (latch: _falling), rise_/fall_constraint over constrained x
              related pin slew; clear pin: recovery_/removal_rising (rise_constraint) and
@@ -25,8 +25,8 @@ from pathlib import Path
 import numpy as np
 
 from redit.char import liberty, logic
-from redit.char.liberty import (CONSTRAINT_TEMPLATE, DELAY_TEMPLATE, MPW_TEMPLATE, POWER_TEMPLATE,
-                                SEQ_PIN_POWER_TEMPLATE, Writer, condition, fmt)
+from redit.char.liberty import (CONSTRAINT_TEMPLATE, DELAY_TEMPLATE, MPW_TEMPLATE, PIN_POWER_TEMPLATE,
+                                POWER_TEMPLATE, Writer, condition, fmt)
 from redit.char.logic import when_string
 from redit.char.sequential import source_text
 from redit.kit import LIB_DIR, LIB_NAME
@@ -95,38 +95,24 @@ def pulse_width(w: Writer, pin, rows: dict, slews):
 
 
 def pin_power_groups(w: Writer, result, pin):
-    """Energy of the pin toggling: one `when` group per state where the output stays put.
-    For the clock, states where its rising edge moves Q get rise_power 0 (the Q arc's
-    internal_power holds that energy) and the fall_power of the state the edge leaves behind.
+    """Energy of the pin toggling: one `when` group per state, the `when` naming the state
+    during the edge. The clock of a flip-flop has, besides its still states, a group for each
+    state where its rising edge moves Q (the data differ from Q): rise_power 0 (the Q arc's
+    internal_power holds that energy) and fall_power the clock falling in that state (the
+    data moved while the clock was high; the kit's CLK groups with D != Q). A latch's enable
+    has no group for those states: it cannot fall with the data differing from Q.
 
     No unconditional group, unlike the kit's files: OpenSTA adds every internal_power group
     of an input pin, each weighted by P(when) and an unconditional one by 1, so a default
     group beside the `when` groups counts the pin's energy twice (report_power of one dfq_1,
-    D idle, 200 MHz clock: 6.15 uW with it, 2.74 uW without). States the groups leave out are
-    those where the toggle moves Q, whose energy the Q arcs hold."""
-    beh = result.behaviour
-    out = beh.spec.outputs[0]
-    rows = [(when, energy) for p, when, energy in result.pin_power if p == pin]
-    groups = list(rows)
-    if pin == beh.clock:
-        still = {tuple(sorted(when.items())): energy for when, energy in rows}
-        others = [p for p in beh.spec.inputs if p != pin]
-        for inputs, q in ((dict(zip(others, (s[p] for p in others))), q)
-                          for s in logic.states(others) for q in (0, 1)):
-            low = {**inputs, pin: 0}
-            if not beh.consistent(low, q):
-                continue
-            moved = beh.step(low, {**inputs, pin: 1}, q)
-            if moved == q:
-                continue
-            after = tuple(sorted({**inputs, out: moved}.items()))
-            zeros = [0.0] * len(result.power_slews)
-            groups.append(({**inputs, out: q}, {"rise_power": zeros, "fall_power": still[after]["fall_power"]}))
-    for when, energy in groups:
+    D idle, 200 MHz clock: 6.15 uW with it, 2.74 uW without)."""
+    for p, when, energy in result.pin_power:
+        if p != pin:
+            continue
         w.open("internal_power ()")
         condition(w, when)
         for name in POWER_TABLES:
-            w.table(name, SEQ_PIN_POWER_TEMPLATE, result.power_slews, None, [energy[name]])
+            w.table(name, PIN_POWER_TEMPLATE, result.power_slews, None, [energy[name]])
         w.close()
 
 

@@ -87,7 +87,8 @@ class SeqResult:
 
     @property
     def power_slews(self) -> tuple:
-        return self.constraint_slews
+        """Input-pin power tables: the delay slews (7 points, as the kit's passive_POWER_7x1)."""
+        return self.slews
 
     @property
     def behaviour(self) -> Behaviour:
@@ -199,7 +200,7 @@ def characterise(cells, corners, source: str = None, root: Path = None, points: 
             jobs += plan_tables(result, netlist, folder)
             for n, item in enumerate(seqconstraint.items(beh, cslews, sides or SIDES)):
                 search = Search(item, *seqconstraint.bracket(item), folder=folder / "probe" / str(n),
-                                owner=(beh, netlist, corner, result))
+                                owner=(beh, netlist, corner, result), load=seqconstraint.constraint_load(loads))
                 result.searches.append(search)
                 searches.append(search)
     start = time.perf_counter()
@@ -283,6 +284,11 @@ def characterise(cells, corners, source: str = None, root: Path = None, points: 
         again = [s for s, v in zip(unchecked, verdicts) if passes(s, v)]
         for search, verdict in zip(unchecked, verdicts):
             search.history.append((search.lo, passes(search, verdict)))
+        # a pulse narrower than its own ramps is no pulse of that slew: the bracket's bottom is
+        # the full ramp (seqconstraint.bracket), and where it passes it is the minimum width
+        for search in [s for s in again if seqconstraint.is_pulse(s.item)]:
+            search.hi = search.lo
+        again = [s for s in again if not seqconstraint.is_pulse(s.item)]
         if not again:
             break
         if attempt == WIDEN or any(s.lo >= 0 for s in again):
@@ -345,7 +351,7 @@ def summary(result: SeqResult, slew: float = 0.05, load: float = 0.010) -> dict:
         out[f"{kind} {pin} {direction}"] = bilinear(cs, cs, table, slew, slew)
     for (pin, direction), row in sorted(result.pulses.items()):
         out[f"min_pulse_width {pin} {'high' if direction == 'rise' else 'low'}"] = float(np.interp(slew, cs, row))
-    clock = [e for pin, when, e in result.pin_power if pin == beh.clock]
+    clock = [e for pin, when, e in result.pin_power if pin == beh.clock and any(e["rise_power"])]
     if clock:
         per_cycle = [float(np.interp(slew, result.power_slews, e["rise_power"])
                            + np.interp(slew, result.power_slews, e["fall_power"]))

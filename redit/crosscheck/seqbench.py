@@ -59,6 +59,7 @@ class Scenario:
     stop: float = 0.0
     window: tuple = None   # (start, stop) s for energy and charge integration
     label: str = ""
+    still_from: float = None  # s: from here on the output may never stray more than SETTLED from `expect`
 
 
 @dataclass
@@ -142,6 +143,9 @@ def outcome(plot, k: int, sc: Scenario, vdd: float) -> Outcome:
     t, q = plot["time"], plot[f"v(o{k}_0)"]
     final = float(np.interp(sc.stop, t, q))
     result = Outcome(final, abs(final - sc.expect * vdd) <= SETTLED * vdd)
+    if sc.still_from is not None and result.right:     # a held output: no glitch past 10% of VDD
+        after = q[t >= sc.still_from]
+        result.right = bool(np.max(np.abs(after - sc.expect * vdd)) <= SETTLED * vdd)
     if sc.trigger and result.right:
         pin, t50 = sc.trigger
         after = t50 - sc.ramps[pin] / 2
@@ -222,12 +226,14 @@ class Found:
     runs: int
 
 
-def search(build, relaxed: float, guess: tuple, floor: float, runner: Runner, name: str) -> Found:
+def search(build, relaxed: float, guess: tuple, floor: float, runner: Runner, name: str,
+           clamp: bool = False) -> Found:
     """Smallest x with build(x) passing, for experiments that pass for every larger x.
 
     `relaxed` is an offset far on the passing side: its run is the reference delay.
     `guess` = (low, high): a first bracket, widened by doubling its width as needed, never
-    below `floor` (where the experiment's own edges would change order)."""
+    below `floor` (where the experiment's own edges would change order). With `clamp`, a
+    run passing at the floor makes the floor the answer (a pulse no narrower than its ramps)."""
     count = 0
 
     def attempt(x, tag):
@@ -257,6 +263,8 @@ def search(build, relaxed: float, guess: tuple, floor: float, runner: Runner, na
         width = hi - lo
         hi, at_hi = lo, at_lo
         if lo <= floor:
+            if clamp:
+                return Found(floor, None, reference, count)
             raise SearchError(f"{runner.cell} {name}: passes down to the experiment's floor {floor:g} s")
         lo = max(lo - 2 * width, floor)
         at_lo = attempt(lo, "low")
@@ -342,9 +350,9 @@ class Experiments:
         before = m.with_q(1 - q)
         ramps = {m.clock: ramp(clock_slew)}
         waves = self._base(before, ramps, tm)
-        for p in m.data:
+        for p in m.data:       # early in the idle phase: its own energy is over before the window
             if state[p] != before[p]:
-                waves[p] = (before[p], [(tm.t1 + 1.5 * tm.phase, state[p])])
+                waves[p] = (before[p], [(tm.t1 + 1.2 * tm.phase, state[p])])
         waves[m.clock] = self.clock_wave(tm)
         return Scenario(waves, ramps, q, (m.clock, tm.t2), tm.t2 + tm.phase, _arc_window(tm),
                         label=f"{m.clock}->Q {truth_text(state)}")
@@ -415,7 +423,9 @@ class Experiments:
                 waves[m.clock] = (m.idle, [(tm.t1, m.active), (tm.t2, m.idle)])
                 waves[pin] = (1 - new, [(tm.t2 + x, new)])
                 trigger = None
-            return Scenario(waves, ramps, m.q(old_state), trigger, tm.t2 + max(x, 0) + tm.phase)
+            # the latch holds: from its closing edge on the output never strays (no glitch)
+            still = tm.t2 - ramps[m.clock] / 2 if trigger is None else None
+            return Scenario(waves, ramps, m.q(old_state), trigger, tm.t2 + max(x, 0) + tm.phase, still_from=still)
         return build
 
     def recovery(self, a, data: dict, async_slew: float, clock_slew: float, tm: Timing):
@@ -440,7 +450,9 @@ class Experiments:
             waves = self._base(data, ramps, tm, asyncs={a.pin: a.active})
             waves[a.pin] = (a.active, [(tm.t2 + x, 1 - a.active)])
             waves[m.clock] = self.clock_wave(tm)
-            return Scenario(waves, ramps, m.q_of_state(a.state), None, tm.t2 + max(x, 0) + tm.phase)
+            # the forced value held from the capturing edge on: no glitch past 10% of VDD
+            return Scenario(waves, ramps, m.q_of_state(a.state), None, tm.t2 + max(x, 0) + tm.phase,
+                            still_from=tm.t2 - ramps[m.clock] / 2)
         return build
 
     def clock_pulse(self, level: int, state: dict, slew: float, tm: Timing):
@@ -519,7 +531,8 @@ class Experiments:
 
 
 def _arc_window(tm: Timing) -> tuple:
-    """Energy of an arc: from half a phase before its edge at t2 to just before the end."""
+    """Energy of an arc: from half a phase before its edge at t2 (at least 0.3 ns after any
+    data move, whose energy is the data pin's, not the arc's) to just before the end."""
     return (tm.t2 - 0.5 * tm.phase, tm.t2 + 0.95 * tm.phase)
 
 

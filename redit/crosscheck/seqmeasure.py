@@ -187,8 +187,9 @@ def run_job(spec, netlist: Path, corner, point: Point, folder: Path, job, ties=N
     if kind == "clock_pulse":
         level, state = args
         tm = sb.timing_for(p, sb.DEFAULT_SLEW)
-        result = sb.search(ex.clock_pulse(level, state, p, tm), tm.phase, (0.5 * sb.ramp(p), sb.ramp(p) + 100e-12),
-                           1e-12, r, name)
+        # no narrower than its ramps' full time (a narrower pulse never reaches the rail)
+        result = sb.search(ex.clock_pulse(level, state, p, tm), tm.phase, (sb.ramp(p), sb.ramp(p) + 100e-12),
+                           sb.ramp(p), r, name, clamp=True)
         found[("pulse", m.clock, level, literal_set(state))] = result.value
         return found, result.runs
     if kind == "async_pulse":
@@ -196,7 +197,7 @@ def run_job(spec, netlist: Path, corner, point: Point, folder: Path, job, ties=N
         a = _async(m, pin)
         tm = sb.timing_for(p, sb.DEFAULT_SLEW)
         result = sb.search(ex.async_pulse(a, clock_level, state, p, tm), tm.phase,
-                           (0.5 * sb.ramp(p), sb.ramp(p) + 100e-12), 1e-12, r, name)
+                           (sb.ramp(p), sb.ramp(p) + 100e-12), sb.ramp(p), r, name, clamp=True)
         found[("pulse", pin, a.active, literal_set({**state, m.clock: clock_level}))] = result.value
         return found, result.runs
     if kind == "clock_cycle":
