@@ -22,7 +22,10 @@ Figures (ns for times, pJ for energies, pW for leakage):
   (latch) clock edge, in every side state where the pin decides the stored value;
 - recovery / removal of each asynchronous pin (its deasserting edge) against the capturing edge;
 - minimum pulse width: the clock's active and idle pulses (ff), the latch's transparent pulse,
-  the asynchronous pin's active pulse, between the 50% points of the two edges;
+  the asynchronous pin's active pulse, between the 50% points of the two edges, push-out from
+  the storing edge, never narrower than the ramps' full 0-100% time (a narrower pulse never
+  reaches the rail: the search's floor, its answer where it passes);
+- held outputs (latch hold, removal): no excursion past 10% of VDD from the closing edge on;
 - clock energy per cycle and clock pin charge with the stored value unchanged, and leakage.
 """
 import sys

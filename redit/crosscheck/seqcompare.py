@@ -20,8 +20,9 @@ What the bench holds the file to (the kit's structure, sg13g2_dfrbpq_1 / dlhq_1 
   states a `when` allows; a table of an edge that moves the output must be zero; the output's groups per related pin, the mean over states, less
   C_load * VDD^2 for a rising output; a table of an edge the bench never sees must be zero;
 - leakage_power per state (inputs and the output's level) and cell_leakage_power, the mean.
-Each figure at the file's own second index entries (no interpolation); constraints and pulses
-searched with the output at the smallest load index. Not compared here: pin capacitances and
+Each figure at the file's own second index entries (no interpolation), minimum pulse widths at
+the first (smallest) slew of their table (above it the width is the ramp's full time, clamped
+alike on both sides); constraints and pulses searched with the output at the smallest load index. Not compared here: pin capacitances and
 data-pin internal power of sequential cells.
 """
 from dataclasses import dataclass
@@ -117,7 +118,9 @@ def point_of(library, cell, model) -> Point:
     for t in cell.named("pin", model.clock).all("timing"):
         if t.attrs.get("timing_type") == "min_pulse_width":
             ax = _axes(library, t, next(n for n in ("rise_constraint", "fall_constraint") if t.all(n)))
-            pulse_slew = _second(ax.get("constrained_pin_transition", ax.get("related_pin_transition")))
+            # the smallest slew: above it a pulse width is its ramps' full time on both sides
+            # (no pulse is narrower than its ramps), so only there does the cell's own speed show
+            pulse_slew = float(ax.get("constrained_pin_transition", ax.get("related_pin_transition"))[0])
     return Point(_second(slews), _second(loads), data_slew, clock_slew, pulse_slew, float(loads[0]))
 
 

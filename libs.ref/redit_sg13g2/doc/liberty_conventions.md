@@ -52,13 +52,15 @@ clocked_on, next_state, clear / enable, data_in; Q's function `IQ`; `clock : tru
 | latch | GATE->Q `rising_edge` (the gate opening onto a changed D); D->Q `combinational`, `positive_unate`, with GATE high |
 | clear | RESET_B->Q `clear`, `positive_unate`, `cell_fall` and `fall_transition` only, the worst of CLK low and CLK high with Q = 1 stored |
 | constraint grid | 3 x 3: the kit's constraint index without 1.263 ns (0.0186, 0.51636, 2.5074 ns) on the constrained pin (index_1) and the clock (index_2); `--constraint-points 4` gives the kit's 4 x 4 |
-| setup / hold (flops) | `setup_rising` / `hold_rising` on every data pin (D; the scan flop also SCD and SCE), `rise_constraint` for the pin rising, `fall_constraint` falling, each measured in the first state of the other data pins in which the pin changes the next state (D with SCE = 0, SCD with SCE = 1, SCE with D = 1, SCD = 0), Q holding the value the edge must change. **Criterion**: the clock edge stores the right value, Q ends within 10% of VDD of its rail, and CLK->Q is at most 10% longer than with the data edge at the top of the search bracket (far from the clock). The limit is the smallest data-to-clock offset (50% to 50%; setup before the clock, hold after it, so negative values mean the data may change after / must not change before the clock) that meets it |
-| setup / hold (latch) | `setup_falling` / `hold_falling` against GATE falling. Setup: D->Q at most 10% over its value with D changing far before the closing edge, and Q holds the new value. Hold: Q never moves more than 10% of VDD from the value it holds, and ends there |
-| recovery / removal | `recovery_rising` / `removal_rising` on RESET_B (`rise_constraint` only): RESET_B released before the clock edge must let it store D = 1 within the push-out criterion; released after it, Q must stay within 10% of VDD of 0 |
-| minimum pulse width | `min_pulse_width`, the shortest pulse (50% to 50%, both edges at the table slew, so a pulse narrower than its ramps is a triangle) after which the cell holds the right value: CLK high (`rise_constraint`, Q = 0 stored, D = 1) and low (`fall_constraint`, D changed to 1 during the high phase), GATE high (a latch has no failing low pulse: closing and reopening on the same D changes nothing), RESET_B low (`fall_constraint`, Q = 1 stored, worst of CLK low and high) |
-| bisection | the bracket is +-(0.3 ns + 0.3 x both ramps) (pulses 0 .. 0.3 ns + the ramp); its top must pass (its CLK->Q is the push-out reference), else it is doubled (at most 3 times); then 10 halvings, a fixed count (0.6 ps resolution at the smallest slews, 5 ps at the largest); a search that never saw a failure has its bottom simulated too and is widened if it passes. The Liberty gets the top of the final bracket: the smallest offset simulated to pass, never less margin than was seen |
-| internal power, Q | per related pin as for the gates: supply energy over the edge less C_load*VDD^2 when Q rises; clock arcs one group per data path (`when`) and the unconditional mean; RESET_B `fall_power` |
-| internal power, clock pin | per cycle: `rise_power` on the clock's rising edge and `fall_power` on its falling edge, one `when` group per state of the other inputs and Q; where the rising edge moves Q its `rise_power` is 0 (the Q arc holds that energy, as in the kit); over the constraint slews. **No unconditional group**, unlike the kit's flops and our gates: OpenSTA 3.1 adds every `internal_power` group of an input pin weighted by P(when), an unconditional one with weight 1, so a default group beside `when` groups counts the energy twice (report_power of one dfq_1 with D idle at 200 MHz: 6.15 uW with it, 2.74 uW without) |
+| constraint criterion | **"CLK->Q pushed out 10% or wrong value stored"**, one definition for every setup, hold, recovery and minimum pulse width: the run passes when Q ends within 10% of VDD of the value that must be stored and its delay is at most 1.10 times the same delay with the timing relaxed (the offset far on the passing side). The delay runs from 50% of the triggering edge (the capturing clock edge; a latch's setup: the data edge; a clear pulse: its asserting edge) to Q's **last** 50% crossing towards its final value (an output that glitched on its way arrives at its last crossing). Where Q must not move at all (latch hold, removal) the criterion is **held**: from the closing / capturing clock edge on, Q never strays more than 10% of VDD from the value it holds, and ends there. The figure is the smallest offset that passes (50% to 50%; setup before the clock, hold after it) |
+| Q load of constraint searches | the smallest load of the cell's own delay tables (`index_2[0]` of its `cell_rise`, 1 fF), for every setup, hold, recovery, removal and minimum pulse width; a reader of the file can see it, and a light Q makes the push-out criterion the strictest |
+| setup / hold (flops) | `setup_rising` / `hold_rising` on every data pin (D; the scan flop also SCD and SCE), `rise_constraint` for the pin rising, `fall_constraint` falling, each measured in the first state of the other data pins in which the pin changes the next state (D with SCE = 0, SCD with SCE = 1, SCE with D = 1, SCD = 0), Q holding the value the edge must change; the constraint criterion above, push-out from the clock's rising edge |
+| setup / hold (latch) | `setup_falling` / `hold_falling` against GATE falling (the closing edge), GATE high before it so Q already shows the old D. Setup: push-out of D->Q (from the data edge) against D changing far before the closing edge, and Q keeps the new value. Hold: held, from the start of GATE's falling ramp: Q never moves more than 10% of VDD from the old value (a glitch downstream logic would see fails), and ends there |
+| recovery / removal | `recovery_rising` / `removal_rising` on RESET_B (`rise_constraint` only): RESET_B released before the clock edge must let it store D = 1 within the push-out criterion; released after it, Q is held at 0 (never more than 10% of VDD away from the capturing edge on) |
+| minimum pulse width | `min_pulse_width`: the pulse width between the 50% points of its two edges, both at the table slew, that meets the constraint criterion (push-out measured from the pulse's storing edge: CLK high from its rising edge, CLK low from the rising edge that ends it, GATE high from its rising edge, RESET_B low from its falling edge), and **never less than the edges' full 0-100% ramp time** (slew / 0.6): a narrower pulse never reaches the rail, which no driver at that slew produces and STA does not describe (the kit's tables are clamped the same way: 0.852 ns at 0.516 ns). So above the smallest slew the table is the ramp itself. CLK high (`rise_constraint`) and low (`fall_constraint`), each the worst of storing 1 and storing 0 (the low pulse: D changed during the high phase); GATE high only (a latch has no failing low pulse: closing and reopening on the same D changes nothing); RESET_B low (`fall_constraint`, Q = 1 stored, worst of CLK low and high) |
+| bisection | the bracket is +-(0.3 ns + 0.3 x both ramps) (pulses: the full ramp .. 0.3 ns + the ramp, and where the full ramp passes it is the answer); its top must pass (its CLK->Q is the push-out reference), else it is doubled (at most 3 times); then 10 halvings, a fixed count (0.6 ps resolution at the smallest slews, 5 ps at the largest); a search that never saw a failure has its bottom simulated too and is widened if it passes. The Liberty gets the top of the final bracket: the smallest offset simulated to pass, never less margin than was seen |
+| internal power, Q | per related pin as for the gates: supply energy over the edge less C_load*VDD^2 when Q rises; clock arcs one group per data path (`when`) and the unconditional mean; RESET_B `fall_power`. The window holds the clock edge and Q's response only: the data's own edge (D moved between captures) is at least 0.3 ns before it and is D's energy, not the arc's |
+| internal power, clock pin | a `when` names the state **during** the edge the table prices (Liberty's meaning, OpenSTA's use). `rise_power`: supply energy over the clock's rising edge in that state with Q unchanged (D = Q for a flop); where the rising edge moves Q (D != Q) it is 0: the Q arc's internal_power holds that energy, as in the kit. `fall_power`: the clock's falling edge in that state; for a flop with D != Q that is the edge after D moved while CLK was high (the master takes the new D: the kit's !D&Q group is three times its !D&!Q), not the fall that follows a capture (that one is in state D = Q). A latch's GATE has groups only for D = Q: GATE cannot fall with D != Q (an open latch shows D) and its rising edge there moves Q (GATE->Q's energy). Over the delay slews (7 points, as the kit's passive_POWER_7x1; the 3 constraint slews left 4-6% interpolation error in between). **No unconditional group**, unlike the kit's flops and our gates: OpenSTA 3.1 adds every `internal_power` group of an input pin weighted by P(when), an unconditional one with weight 1, so a default group beside `when` groups counts the energy twice (report_power of one dfq_1 with D idle at 200 MHz: 6.15 uW with it, 2.74 uW without) |
 | internal power, other inputs | the pin toggling while Q stays put, one `when` group per state (Q named only where the toggle can move Q: the clear with Q = 1, the latch's D with GATE high; those states get no group, their energy is the Q arc's), no unconditional group (as for the clock), over the constraint slews |
 | pin capacitance | as for the gates (50 ps edge, smallest load), over every resting state with the pin low, including those where its toggle moves Q (a latch's D is mostly driven with GATE high) |
 | leakage | every resting state of inputs and Q (a clear forces Q = 0, an open latch Q = D: 8, 12, 6, 32 states): a DC operating point seeded with every node's voltage at the end of a transient that set the state up. A transient alone does not settle: nodes between stacked devices drift for microseconds (5% between 1 and 4 us at typ). Inputs held high hang on the cell's supply, as for the gates |
