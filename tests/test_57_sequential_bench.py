@@ -204,7 +204,10 @@ def test_min_pulse_width_high_and_low_swapped_is_caught(figures, fixture_text):
     path = pin_group(FLOP, "CLK", "CLK", "min_pulse_width")
     entries_ = {e.where.split()[-1]: e for e in entries(figures) if e.where.startswith(f"{FLOP}.CLK min_pulse_width")}
     high, low = entries_["rise_constraint"], entries_["fall_constraint"]
-    assert abs(high.bench - low.bench) > 2 * limit(high), "high and low pulses too alike to tell apart"
+    # a swap moves each figure by their difference: caught past one limit (OUTSIDE, as every
+    # limit test here); pulses no narrower than their ramps are compared at the smallest slew,
+    # where the flop's high and low pulses differ by about 1.5 limits
+    assert abs(high.bench - low.bench) > OUTSIDE * limit(high), "high and low pulses too alike to tell apart"
     problems = judge(libedit.swap_tables(fixture_text, path, "rise_constraint", "fall_constraint"), "mpw_swapped", figures)
     assert any("CLK min_pulse_width rise_constraint" in p for p in problems), problems
 

@@ -3,17 +3,21 @@
     python -m redit.char.kitcompare_seq [cells]      # measures and rewrites the table's rows
 
 Each redit cell is set beside the kit cell that does its job (TWINS): a pin the kit cell has
-and ours lacks (RESET_B) is tied inactive to the cell's own supply. Both go through one bench,
-redit.crosscheck's sequential bench (seqbench: the criterion "clock -> Q pushed out by 10% or
-wrong value stored", 50 ps slews, 10 fF), on the netlist redit.crosscheck.seqnet gives: the
-kit's layout extracted from its GDS by our Magic run; ours extracted once drawn, its
-hand-written schematic before (the table says which, row by row). Figures:
+and ours lacks (RESET_B) is tied inactive to the cell's own supply (in a copy of its netlist).
+Both go through one bench, the characteriser's own sequential bench (redit.char.seqbench and
+the bisection of redit.char.seqconstraint, with the criterion of the Liberty: "clock -> Q
+pushed out by 10% or wrong value stored"), at 50 ps slews and 10 fF, so that
+redit.crosscheck's sequential bench re-measures the table independently (test_58). Netlists:
+the kit's layout extracted from its GDS by our Magic run (redit.char.kitcompare); ours
+extracted once drawn, its hand-written schematic before (redit.char.sequential.SOURCE; the
+table says which, row by row). Figures:
 - area: LEF SIZE, ours against the kit's LEF (none until our cell is drawn);
-- clock -> Q (a latch: enable -> Q and D -> Q) delay, rise and fall, the worst data state;
-- setup and hold of every data pin, rise and fall of the pin, the worst side state;
+- clock -> Q (a latch: enable -> Q and D -> Q) delay, rise and fall, the worst data path;
+- setup and hold of every data pin, rise and fall of the pin, the worst sensitising state;
 - clock energy per cycle: the supply's energy over one rising and one falling clock edge with
-  the stored value unchanged, the mean over the data states; clock pin capacitance: the
-  clock source's charge on its capturing edge / VDD, the mean over the same states;
+  the stored value unchanged, the mean over the data states (clear inactive); clock pin
+  capacitance: the clock source's charge on its capturing (opening) edge / VDD, the mean over
+  the same states;
 - leakage: the mean over every input and stored state, inputs held high tied to the supply.
 The kit's own typ Liberty figure sits beside it (pre-layout; its leakage the mean over its own
 states, RESET_B included): shown, not compared.
@@ -81,72 +85,179 @@ def lef_area(cell: str, lef: Path):
 
 # ------------------------------------------------------------------ measuring
 
-def measure(cells, root: Path = None, corners=CORNERS) -> dict:
-    """cell -> {"twin", "source", "area": {"ours", "kit"}, "figures": {(kind, item, edge, corner):
-    {"ours", "kit"}}}. A kit twin serving two of our cells with the same pins and ties (none
-    here) would be measured once."""
-    from redit.crosscheck import seqmeasure, seqnet
-    root = Path(root or kit.run_dir("kitcompare_seq"))
-    specs = sequential_cells()
-    point = seqmeasure.Point.everywhere(SLEW, LOAD)
-    runs = {}         # (cell name, inputs, ties) -> (spec, netlist, ties, folder tag)
-    sources = {}
-    for name in cells:
-        spec, twin = specs[name], twin_spec(specs[name])
-        ours, sources[name] = seqnet.netlist(name, root / "netlists" / name)
-        theirs, _ = seqnet.netlist(twin.name, root / "netlists" / twin.name, "kit")
-        tie = TWINS[name][1]
-        runs[(name, spec.inputs, ())] = (spec, ours, {}, name)
-        runs[(twin.name, twin.inputs, tuple(sorted(tie.items())))] = (
-            twin, theirs, tie, twin.name + "".join(f"_{p}{v}" for p, v in sorted(tie.items())))
-    found = {name: {"twin": twin_spec(specs[name]).name, "source": sources[name], "figures": {}} for name in cells}
-    for corner in corners:
-        results = {}
-        for key, (spec, netlist, tie, tag) in runs.items():
-            results[key] = seqmeasure.measure([(spec, netlist)], corner, lambda s: point, root / tag, WHAT,
-                                              ties={spec.name: tie})[spec.name]
-        for name in cells:
-            spec, twin = specs[name], twin_spec(specs[name])
-            sides = {"ours": results[(name, spec.inputs, ())],
-                     "kit": results[(twin.name, twin.inputs, tuple(sorted(TWINS[name][1].items())))]}
-            for who, figures in sides.items():
-                for key, value in figures_of(spec, figures, corner).items():
-                    found[name]["figures"].setdefault(key, {})[who] = value
-    for name in cells:
-        found[name]["area"] = {"ours": lef_area(name, OUR_LEF), "kit": lef_area(found[name]["twin"], kit.kit_file(KIT_LEF))}
+def tied_netlist(netlist: Path, cell: str, ties: dict, folder: Path) -> Path:
+    """A copy of `netlist` whose subcircuit `cell` has the pins in `ties` taken off its port
+    list and joined to VDD (1) or VSS (0) inside."""
+    if not ties:
+        return Path(netlist)
+    lines = Path(netlist).read_text().splitlines()
+    out, inside = [], False
+    head = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}(\s|$)", re.I)
+    for line in lines:
+        if head.match(line):
+            inside = True
+            words = line.split()
+            missing = [p for p in ties if p not in words[2:]]
+            if missing:
+                raise ValueError(f"{netlist}: {cell} has no port {missing}")
+            line = " ".join(w for n, w in enumerate(words) if n < 2 or w not in ties)
+        elif inside and re.match(r"^\s*\.ends\b", line, re.I):
+            inside = False
+        elif inside and not line.lstrip().startswith("*"):
+            for pin, level in ties.items():
+                line = re.sub(rf"(?<![\w.]){re.escape(pin)}(?![\w.])", "VDD" if level else "VSS", line)
+        out.append(line)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell}_tied.spice"
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+def bisect(beh, netlist: Path, corner, items, load: float, folder: Path) -> list:
+    """The characteriser's search for each Item (seqconstraint): the bracket's top must pass
+    (its delay the push-out reference; widened up to sequential.WIDEN times), then
+    seqconstraint.STEPS halvings, the bottom checked where nothing failed; returns the top of
+    each final bracket, s (the smallest offset seen to pass, as in the Liberty)."""
+    from redit.char import ngspice, seqconstraint, sequential
+    from redit.char.seqconstraint import Search
+    searches = [Search(item, *seqconstraint.bracket(item), folder=Path(folder) / str(n), load=load)
+                for n, item in enumerate(items)]
+
+    def run(pairs, tag):
+        built = [seqconstraint.probe_deck(beh, netlist, corner, s, x, s.folder / f"{tag}_{len(s.history)}",
+                                          f"{beh.spec.name} {s.item.label} x={x * 1e12:.1f} ps") for s, x in pairs]
+        values = ngspice.run_all([d for d, _ in built], allow_failed=set(range(len(built))))
+        return [judge(v) for (_, judge), v in zip(built, values)]
+
+    todo = list(searches)
+    for attempt in range(sequential.WIDEN + 1):
+        failed = []
+        for s, (ok, delay) in zip(todo, run([(s, s.hi) for s in todo], "top")):
+            s.reference = delay
+            if not ok:
+                failed.append(s)
+        if not failed:
+            break
+        if attempt == sequential.WIDEN:
+            raise RuntimeError(f"{beh.spec.name}: bracket tops still failing: {failed[0].item.label}")
+        for s in failed:
+            s.lo, s.hi = 2 * s.lo, 2 * s.hi
+        todo = failed
+    tops = {id(s): s.hi for s in searches}
+
+    def halve(group):
+        for _ in range(seqconstraint.STEPS):
+            mids = [(s, (s.lo + s.hi) / 2) for s in group]
+            for (s, x), verdict in zip(mids, run(mids, "mid")):
+                passed = sequential.passes(s, verdict)
+                s.history.append((x, passed))
+                s.lo, s.hi = (s.lo, x) if passed else (x, s.hi)
+
+    halve(searches)
+    for attempt in range(sequential.WIDEN + 1):     # a search that never failed: its bottom too
+        unchecked = [s for s in searches if all(p for _, p in s.history)]
+        if not unchecked:
+            break
+        again = []
+        for s, verdict in zip(unchecked, run([(s, s.lo) for s in unchecked], "bottom")):
+            passed = sequential.passes(s, verdict)
+            s.history.append((s.lo, passed))
+            if passed and seqconstraint.is_pulse(s.item):
+                s.hi = s.lo
+            elif passed:
+                again.append(s)
+        if not again:
+            break
+        if attempt == sequential.WIDEN or any(s.lo >= 0 for s in again):
+            raise RuntimeError(f"{beh.spec.name}: {again[0].item.label} passes down to {again[0].lo:g} s")
+        for s in again:
+            s.lo, s.hi = 2 * s.lo, tops[id(s)]
+            s.history.clear()
+        halve(again)
+    return [s.hi for s in searches]
+
+
+def measure_cell(spec, netlist: Path, corner, folder: Path) -> dict:
+    """(kind, item, edge) -> SI figure of one cell by the characteriser's bench at SLEW / LOAD."""
+    from redit.char import logic, ngspice, seqbench, seqconstraint
+    from redit.char.seqmodel import Behaviour
+    beh = Behaviour(spec)
+    out = spec.outputs[0]
+    folder = Path(folder)
+    jobs = []
+    for n, path in enumerate(beh.paths):
+        jobs.append(("clock", seqbench.clocked_arc(beh, netlist, corner, path, [SLEW], [LOAD], folder / f"clock_{n}",
+                                                   f"{spec.name} {beh.clock}->Q via {path.pin}")))
+        if beh.group == "latch":
+            jobs.append(("transparent", seqbench.transparent_arc(beh, netlist, corner, path, [SLEW], [LOAD],
+                                                                 folder / f"transparent_{n}", f"{spec.name} {path.pin}->Q")))
+    jobs.append(("power", seqbench.pin_power(beh, netlist, corner, [SLEW], LOAD, folder / "pin_power",
+                                             f"{spec.name} pin power")))
+    jobs.append(("capacitance", seqbench.capacitance(beh, netlist, corner, beh.clock, LOAD, folder / "capacitance",
+                                                     f"{spec.name} {beh.clock} capacitance")))
+    leak_deck, leak_collect = seqbench.leakage(beh, netlist, corner, folder / "leakage", f"{spec.name} leakage")
+    jobs.append(("leakage", (leak_deck, leak_collect)))
+    values = ngspice.run_all([deck for _, (deck, _) in jobs])
+    found = {}
+
+    def put(kind, item, edge, value):
+        key = (kind, item, edge)
+        found[key] = max(found.get(key, value), value) if kind in ("delay", "setup", "hold") else value
+
+    for (what, (_, collect)), v in zip(jobs, values):
+        if what in ("clock", "transparent"):
+            t = collect(v)
+            related = beh.clock if what == "clock" else beh.paths[0].pin
+            for edge in ("rise", "fall"):
+                put("delay", f"{related}->{out}", edge, t[f"cell_{edge}"][0][0] * 1e-9)
+        elif what == "power":
+            rows = collect(v)
+            cycle = []
+            for pin, when, energy in rows:
+                inputs = {p: when[p] for p in spec.inputs if p in when}
+                if pin != beh.clock or out not in when or beh.cleared(inputs) or not any(energy["rise_power"]):
+                    continue
+                cycle.append((energy["rise_power"][0] + energy["fall_power"][0]) * 1e-12)
+            put("clock_energy", beh.clock, "cycle", float(np.mean(cycle)))
+        elif what == "capacitance":
+            charges = collect(v)["rise"]
+            others = [p for p in spec.inputs if p != beh.clock]
+            rows = [({p: side[p] for p in others}, q) for side in logic.states(others) for q in (0, 1)
+                    if beh.consistent({**side, beh.clock: 0}, q)]
+            still = [c for (side, q), c in zip(rows, charges)
+                     if not beh.cleared({**side, beh.clock: 0}) and beh.next({**side, beh.clock: 0}) == q]
+            put("clock_capacitance", beh.clock, "capturing edge", float(np.mean(still)) * 1e-12)
+        else:
+            deck2, finish = collect(v)
+            put("leakage", "all states", "mean", float(np.mean([pw for _, pw in finish(ngspice.run(deck2))])) * 1e-12)
+    items = [i for i in seqconstraint.items(beh, (SLEW,), "all") if i.kind in ("setup", "hold")]
+    for item, value in zip(items, bisect(beh, netlist, corner, items, LOAD, folder / "constraints")):
+        put(item.kind, item.pin, item.direction, value)
     return found
 
 
-def figures_of(spec, f, corner) -> dict:
-    """The table's figures (table units) from one bench run of one side."""
-    from redit.crosscheck import seqmodel
-    m = seqmodel.model(spec)
-    v = f.values
-    out = {}
-
-    def put(kind, item, edge, value):
-        out[(kind, item, edge, corner.name)] = float(value) * KINDS[kind][3]
-
-    arcs = {}
-    for key, entry in v.items():
-        if key[0] == "arc" and not any(a.pin == key[1] for a in m.asyncs):
-            arcs.setdefault((f"{key[1]}->{m.output}", key[3]), []).append(entry["delay"])
-    for (item, edge), delays in arcs.items():
-        put("delay", item, edge, max(delays))
-    for kind in ("setup", "hold"):
-        worst = {}
-        for key, value in v.items():
-            if key[0] == kind:
-                worst.setdefault((key[1], key[4]), []).append(value)
-        for (pin, edge), values in worst.items():
-            put(kind, pin, edge, max(values))
-    inactive = [k for k in v if k[0] == "clock_energy"
-                and all((a.pin, 1 - a.active) in k[1] for a in m.asyncs)]
-    put("clock_energy", m.clock, "cycle", np.mean([v[k] for k in inactive]))
-    put("clock_capacitance", m.clock, "capturing edge",
-        np.mean([v[("clock_charge", k[1])] for k in inactive]) / corner.vdd)
-    put("leakage", "all states", "mean", np.mean([value for k, value in v.items() if k[0] == "leakage"]))
-    return out
+def measure(cells, root: Path = None, corners=CORNERS) -> dict:
+    """cell -> {"twin", "source", "area": {"ours", "kit"}, "figures": {(kind, item, edge, corner):
+    {"ours", "kit"}}}, both sides through the characteriser's bench."""
+    from redit.char import kitcompare, sequential
+    root = Path(root or kit.run_dir("kitcompare_seq"))
+    specs = sequential_cells()
+    found = {}
+    for name in cells:
+        spec = specs[name]
+        twin_name, ties = TWINS[name]
+        twin = twin_spec(spec)
+        ours = sequential.netlist_path(name)
+        theirs = tied_netlist(kitcompare.kit_extracted(twin_name, root / "netlists"), twin_name, ties,
+                              root / "netlists" / name)
+        entry = found[name] = {"twin": twin_name, "source": sequential.SOURCE, "figures": {}}
+        for corner in corners:
+            for who, s, netlist in (("ours", spec, ours), ("kit", twin, theirs)):
+                for (kind, item, edge), value in measure_cell(s, netlist, corner, root / name / who / corner.label).items():
+                    entry["figures"].setdefault((kind, item, edge, corner.name), {})[who] = value * KINDS[kind][3]
+        entry["area"] = {"ours": lef_area(name, OUR_LEF), "kit": lef_area(twin_name, kit.kit_file(KIT_LEF))}
+    return found
 
 
 def kit_liberty(spec) -> dict:
@@ -242,8 +353,9 @@ def header(corners=CORNERS) -> list:
     return [
         "# Our flip-flops and latch beside the kit's",
         "",
-        "Generated by `python -m redit.char.kitcompare_seq` with the sequential bench of `redit.crosscheck` "
-        "(its own decks and search). Each row compares redit_<cell> with the kit cell that does its job; a "
+        "Generated by `python -m redit.char.kitcompare_seq` with the characteriser's own sequential bench "
+        "(`redit.char.seqbench` and the bisection of `redit.char.seqconstraint`, the Liberty's criterion); "
+        "`redit.crosscheck`'s independent sequential bench re-measures it (test_58). Each row compares redit_<cell> with the kit cell that does its job; a "
         "kit pin ours lacks (RESET_B) is tied inactive to the cell's own supply.",
         "",
         f"One bench for both: input slews {SLEW * 1e3:g} ps (20-80%), load {LOAD * 1e3:g} fF, delays between 50% "
@@ -257,7 +369,8 @@ def header(corners=CORNERS) -> list:
         "- area: the LEF SIZE; `no layout` until our cell is drawn;",
         "- delay: clock -> Q (a latch: GATE -> Q and D -> Q), rise and fall of Q, the worst data state;",
         "- setup, hold: every data pin, rise and fall of the pin, the worst side state, the smallest offset "
-        "with Q right and clock -> Q at most 10% above its relaxed value (the same search on both);",
+        "with Q right and clock -> Q at most 10% above its relaxed value (the same search on both), "
+        "Q loaded with the same 10 fF;",
         "- clock energy per cycle: the supply's energy over one rising and one falling clock edge with the stored "
         "value unchanged, the mean over the data states; clock pin capacitance: the clock source's charge on its "
         "capturing (opening) edge / VDD, the same states;",

@@ -183,7 +183,7 @@ library (redit_seq_fixture) {
           index_2 ("0.001, 0.0234, 0.039");
           values ( \
           "0.024205, 0.0242274, 0.024243", \
-          "0.024361, 0.0243834, 0.024399", \
+          "0.024361, 0.01729, 0.024399", \
           "0.0245158, 0.0245382, 0.0245538" \
           );
         }
@@ -214,13 +214,13 @@ library (redit_seq_fixture) {
         rise_constraint (mpw_CONSTRAINT_3x1) {
           index_1 ("0.0186, 0.51636, 1.263");
           values ( \
-          "-0.082478, 0.31573, 0.913042" \
+          "0.09995, 0.31573, 0.913042" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_3x1) {
           index_1 ("0.0186, 0.51636, 1.263");
           values ( \
-          "-0.157438, 0.24077, 0.838082" \
+          "0.09227, 0.24077, 0.838082" \
           );
         }
       }
@@ -407,7 +407,7 @@ library (redit_seq_fixture) {
         fall_constraint (mpw_CONSTRAINT_3x1) {
           index_1 ("0.0186, 0.51636, 1.263");
           values ( \
-          "0.120412, 0.51862, 1.11593" \
+          "0.1992, 0.51862, 1.11593" \
           );
         }
       }
@@ -559,7 +559,7 @@ library (redit_seq_fixture) {
           index_2 ("0.001, 0.0234, 0.039");
           values ( \
           "0.0064451, 0.0064675, 0.0064831", \
-          "0.0066011, 0.0066235, 0.0066391", \
+          "0.0066011, 0.007155, 0.0066391", \
           "0.0067559, 0.0067783, 0.0067939" \
           );
         }
@@ -568,7 +568,7 @@ library (redit_seq_fixture) {
           index_2 ("0.001, 0.0234, 0.039");
           values ( \
           "0.0153983, 0.0154207, 0.0154363", \
-          "0.0155543, 0.0155767, 0.0155923", \
+          "0.0155543, 0.01512, 0.0155923", \
           "0.0157091, 0.0157315, 0.0157471" \
           );
         }
@@ -585,7 +585,7 @@ library (redit_seq_fixture) {
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
           "-0.147816, -0.172704, -0.210036", \
-          "-0.073152, -0.09804, -0.135372", \
+          "-0.073152, -0.08213, -0.135372", \
           "0.038844, 0.013956, -0.023376" \
           );
         }
@@ -632,7 +632,7 @@ library (redit_seq_fixture) {
         rise_constraint (mpw_CONSTRAINT_3x1) {
           index_1 ("0.0186, 0.51636, 1.263");
           values ( \
-          "-0.123158, 0.27505, 0.872362" \
+          "0.06043, 0.27505, 0.872362" \
           );
         }
       }
