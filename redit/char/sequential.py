@@ -28,7 +28,7 @@ SOURCES = ("schematic", "extracted")
 # the layouts of the sequential cells do not exist yet: flip to "extracted" when they do
 SOURCE = os.environ.get("REDIT_SEQ_NETLIST", "schematic")
 CONSTRAINT_POINTS = 3     # slews per constraint table axis (3 x 3 tables), see constraint_slews
-SIDES = "first"           # one sensitising state per constrained pin and edge (see seqconstraint.items)
+SIDES = "all"             # every sensitising state: the table holds the worst, as the bench measures (see seqconstraint.items)
 WIDEN = 3                 # times a bracket whose ends do not fail/pass is doubled before giving up
 
 

@@ -54,7 +54,7 @@ clocked_on, next_state, clear / enable, data_in; Q's function `IQ`; `clock : tru
 | constraint grid | 3 x 3: the kit's constraint index without 1.263 ns (0.0186, 0.51636, 2.5074 ns) on the constrained pin (index_1) and the clock (index_2); `--constraint-points 4` gives the kit's 4 x 4 |
 | constraint criterion | **"CLK->Q pushed out 10% or wrong value stored"**, one definition for every setup, hold, recovery and minimum pulse width: the run passes when Q ends within 10% of VDD of the value that must be stored and its delay is at most 1.10 times the same delay with the timing relaxed (the offset far on the passing side). The delay runs from 50% of the triggering edge (the capturing clock edge; a latch's setup: the data edge; a clear pulse: its asserting edge) to Q's **last** 50% crossing towards its final value (an output that glitched on its way arrives at its last crossing). Where Q must not move at all (latch hold, removal) the criterion is **held**: from the closing / capturing clock edge on, Q never strays more than 10% of VDD from the value it holds, and ends there. The figure is the smallest offset that passes (50% to 50%; setup before the clock, hold after it) |
 | Q load of constraint searches | the smallest load of the cell's own delay tables (`index_2[0]` of its `cell_rise`, 1 fF), for every setup, hold, recovery, removal and minimum pulse width; a reader of the file can see it, and a light Q makes the push-out criterion the strictest |
-| setup / hold (flops) | `setup_rising` / `hold_rising` on every data pin (D; the scan flop also SCD and SCE), `rise_constraint` for the pin rising, `fall_constraint` falling, each measured in the first state of the other data pins in which the pin changes the next state (D with SCE = 0, SCD with SCE = 1, SCE with D = 1, SCD = 0), Q holding the value the edge must change; the constraint criterion above, push-out from the clock's rising edge |
+| setup / hold (flops) | `setup_rising` / `hold_rising` on every data pin (D; the scan flop also SCD and SCE), `rise_constraint` for the pin rising, `fall_constraint` falling, the worst over every state of the other data pins in which the pin changes the next state (D with SCE = 0, SCD with SCE = 1, SCE with D != SCD), Q holding the value the edge must change; the constraint criterion above, push-out from the clock's rising edge |
 | setup / hold (latch) | `setup_falling` / `hold_falling` against GATE falling (the closing edge), GATE high before it so Q already shows the old D. Setup: push-out of D->Q (from the data edge) against D changing far before the closing edge, and Q keeps the new value. Hold: held, from the start of GATE's falling ramp: Q never moves more than 10% of VDD from the old value (a glitch downstream logic would see fails), and ends there |
 | recovery / removal | `recovery_rising` / `removal_rising` on RESET_B (`rise_constraint` only): RESET_B released before the clock edge must let it store D = 1 within the push-out criterion; released after it, Q is held at 0 (never more than 10% of VDD away from the capturing edge on) |
 | minimum pulse width | `min_pulse_width`: the pulse width between the 50% points of its two edges, both at the table slew, that meets the constraint criterion (push-out measured from the pulse's storing edge: CLK high from its rising edge, CLK low from the rising edge that ends it, GATE high from its rising edge, RESET_B low from its falling edge), and **never less than the edges' full 0-100% ramp time** (slew / 0.6): a narrower pulse never reaches the rail, which no driver at that slew produces and STA does not describe (the kit's tables are clamped the same way: 0.852 ns at 0.516 ns). So above the smallest slew the table is the ramp itself. CLK high (`rise_constraint`) and low (`fall_constraint`), each the worst of storing 1 and storing 0 (the low pulse: D changed during the high phase); GATE high only (a latch has no failing low pulse: closing and reopening on the same D changes nothing); RESET_B low (`fall_constraint`, Q = 1 stored, worst of CLK low and high) |
