@@ -307,7 +307,7 @@ KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
                                          ("redit_sdfq_1", "sg13g2_sdfrbpq_1")])
 def test_reader_reads_the_kits_sequential_cells(kit_root, ours, theirs):
     """The kit's own files, in the structure our Liberty copies: the point is each index's
-    second entry, the state group is read, a constraint's value at that point is the table's
+    second entry (a pulse width's: its first, below which no pulse is narrower than its ramps), the state group is read, a constraint's value at that point is the table's
     entry (parsed apart by tests/libedit.py), a scalar table is its one value."""
     import dataclasses
     text = kit.kit_file(KIT_LIBERTY).read_text()
@@ -315,7 +315,7 @@ def test_reader_reads_the_kits_sequential_cells(kit_root, ours, theirs):
     cell = library.named("cell", theirs)
     spec = dataclasses.replace(SEQUENTIAL[ours], name=theirs)
     model = seqmodel.model(spec)
-    assert seqcompare.point_of(library, cell, model) == seqmeasure.Point(0.0966, 0.0234, 0.51636, 0.51636, 0.51636, 0.001)
+    assert seqcompare.point_of(library, cell, model) == seqmeasure.Point(0.0966, 0.0234, 0.51636, 0.51636, 0.0186, 0.001)
     group = libread.state_group(cell)
     assert group.kind == model.kind and group.attrs[("clocked_on" if model.kind == "ff" else "enable")] == model.clock
     edge = model.closing
