@@ -53,7 +53,8 @@ def _flop(name, inputs, sequential):
                     port_order=inputs + ("Q", "VDD", "VSS"), sequential=sequential)
 
 
-# Sequential cells: flip-flops and a latch (the ones the Liberty writes with ff/latch groups).
+# Sequential cells, joining CELLS once they pass every gate (issue 8): their layouts compile
+# (tests/test_59), their Liberty is written from the schematic until then.
 SEQUENTIAL = {
     "redit_dfq_1": _flop("redit_dfq_1", ("CLK", "D"),
                          {"group": "ff", "clocked_on": "CLK", "next_state": "D"}),
@@ -64,10 +65,6 @@ SEQUENTIAL = {
     "redit_sdfq_1": _flop("redit_sdfq_1", ("CLK", "D", "SCD", "SCE"),
                           {"group": "ff", "clocked_on": "CLK", "next_state": "(D&!SCE)|(SCD&SCE)"}),
 }
-
-
-# the flip-flops and the latch pass every gate: they are library cells like the rest
-CELLS.update(SEQUENTIAL)
 
 
 def cell(name: str) -> CellSpec:

@@ -35,7 +35,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from redit import kit
-from redit.catalog import CELLS
 from redit.signoff.drc import DrcResult, run_drc
 from redit.signoff.lvs import LvsResult, run_lvs
 from redit.signoff.tool_run import ToolError, fresh_dir, log_tail, run_logged, worker_count
@@ -49,12 +48,6 @@ PLATFORM = "ihp-sg13g2"
 KIT_TWIN = {f"redit_{s}": f"sg13g2_{s}" for s in (
     "inv_1", "inv_2", "buf_1", "buf_2", "nand2_1", "nor2_1", "or2_1", "and2_1", "xor2_1",
     "xnor2_1", "mux2_1")}
-# Our registers, each with the kit's register it is compared with (the kit has no flip-flop
-# without a reset, nor a scan flip-flop without one); config.mk makes every kit register
-# dont_use (REDIT_KIT_REGISTERS). Listed here once they are catalogued.
-REGISTER_TWIN = {"redit_dfq_1": "sg13g2_dfrbpq_1", "redit_dfrq_1": "sg13g2_dfrbpq_1",
-                 "redit_dlhq_1": "sg13g2_dlhq_1", "redit_sdfq_1": "sg13g2_sdfrbpq_1"}
-KIT_TWIN.update({ours: twin for ours, twin in REGISTER_TWIN.items() if ours in CELLS})
 OUR_CELLS = tuple(KIT_TWIN)
 OR_SEED = 42
 # Power: OpenSTA report_power at this corner, every net and input toggling at this activity
@@ -332,25 +325,6 @@ foreach ref {{{cells}}} {{
   set cells [concat $cells $these]
 }}
 puts "REDIT_CELLS [llength $cells]"
-# the checks at the registers, per corner: setup and hold at the data pins, recovery and
-# removal at the asynchronous resets (the worst of each, with the cell it ends at)
-set data {{}}
-set resets {{}}
-foreach pin [all_registers -data_pins] {{
-  if {{[string match */RESET_B [get_full_name $pin]]}} {{ lappend resets $pin }} else {{ lappend data $pin }}
-}}
-foreach c {{{corners}}} {{
-  foreach {{kind delay pins}} [list setup max $data hold min $data recovery max $resets removal min $resets] {{
-    if {{![llength $pins]}} {{ continue }}
-    set p [lindex [find_timing_paths -path_delay $delay -to $pins -scene $c] 0]
-    set pin [get_property $p endpoint]
-    puts "REDIT_REGCHECK $c $kind [get_property $p slack] [get_property [get_cells -of_objects $pin] ref_name] [get_full_name $pin]"
-  }}
-}}
-puts "REDIT_REGPATH_BEGIN"
-report_checks -path_delay max -to $data -digits 3
-report_checks -path_delay min -to $data -digits 3
-puts "REDIT_REGPATH_END"
 set outs [get_pins -of_objects $cells -filter "direction == output"]
 puts "REDIT_PATH_BEGIN"
 report_checks -path_delay max -through $outs -format full -fields {{slew cap input_pins}} -digits 3
@@ -415,11 +389,6 @@ def run_sta_step(run: FlowRun) -> dict:
     for ref, n, slack, nclock in re.findall(r"^REDIT_THROUGH (\S+) (\d+) (\S+) (\d+)", text, re.M):
         res["through"][ref] = {"instances": int(n), "clock": int(nclock),
                                "setup": None if slack == "none" else float(slack)}
-    res["registers"] = {}
-    for corner, kind, slack, ref, pin in re.findall(r"^REDIT_REGCHECK (\w+) (\w+) (\S+) (\S+) (\S+)", text, re.M):
-        res["registers"].setdefault(corner, {})[kind] = {"slack": float(slack), "cell": ref, "pin": pin}
-    m = re.search(r"REDIT_REGPATH_BEGIN\n(.*?)REDIT_REGPATH_END", text, re.S)
-    res["register_paths"] = m.group(1) if m else ""
     m = re.search(r"^REDIT_AREA (\S+) (\d+)", text, re.M)
     res["area"], res["instances_total"] = (float(m.group(1)), int(m.group(2))) if m else (None, 0)
     m = re.search(r"REDIT_POWER_BEGIN\n(.*?)REDIT_POWER_END", text, re.S)

@@ -1,4 +1,5 @@
-"""Damaged copies of the sequential cells, each caught (issue 8):
+"""The sequential cells' layouts, compiled from their schematics, pass the kit's DRC and LVS;
+damaged copies of them are each caught (issue 8):
 - the scan flip-flop with its D and SCD labels swapped fails LVS on exactly those pins (the
   same swap in the extracted netlist fails the clocked vectors, tests/test_57_sequential.py);
 - the latch with its feedback cut (the Metal1 wire bringing xb to the gates of the clocked
@@ -16,11 +17,12 @@ import pytest
 
 from damage import connectivity, inner_wire_cuts, with_labels_swapped, without_shape
 from redit import kit
-from redit.catalog import CELLS
+from redit.catalog import SEQUENTIAL
 from redit.char import ngspice
 from redit.char.corners import corner
 from redit.layout.library import compiled
 from redit.signoff import pex
+from redit.signoff.drc import run_drc
 from redit.signoff.lvs import run_lvs
 from redit.signoff.tool_run import run_parallel
 
@@ -52,13 +54,37 @@ def with_feedback_cut(gds, cell, out):
     """The latch with the one Metal1 wire of xb removed that leaves the feedback gate on a
     piece of its own (that piece holds no other Cont): (gds, removed wire)."""
     cont, marks = feedback_gate_cont(cell)
-    cuts = [(rect, pieces) for net, rect, pieces in inner_wire_cuts(gds, cell, marks, set(CELLS[cell].pins), ("xb",))
+    cuts = [(rect, pieces) for net, rect, pieces in inner_wire_cuts(gds, cell, marks, set(SEQUENTIAL[cell].pins), ("xb",))
             if net == "xb" and any(piece == [cont] for piece in pieces)]
     assert cuts, f"{cell}: no Metal1 wire of xb whose removal isolates the feedback gate's contact"
     rect, pieces = cuts[0]
     path = without_shape(gds, cell, "Metal1", rect, out)
     assert frozenset([cont]) in connectivity(path, cell).nets(), "the cut does not isolate the feedback gate"
     return path, rect
+
+
+@pytest.fixture(scope="module")
+def built(kit_root):
+    """The sequential cells compiled afresh from their schematics: {cell: GDS}."""
+    from redit.layout.draw import write_gds
+    return {name: write_gds([compiled(name).d.cell], _folder("gds") / f"{name}.gds") for name in sorted(SEQUENTIAL)}
+
+
+@pytest.fixture(scope="module")
+def signoff(built):
+    """The kit's DRC and LVS of each intact sequential layout, one pool."""
+    jobs = {}
+    for name in sorted(SEQUENTIAL):
+        jobs[("drc", name)] = lambda c=name: run_drc(built[c], c, _folder(c, "drc"), threads=1)
+        jobs[("lvs", name)] = lambda c=name: run_lvs(built[c], CDL, c, _folder(c, "lvs"))
+    keys = list(jobs)
+    return dict(zip(keys, run_parallel(jobs[k] for k in keys)))
+
+
+@pytest.mark.parametrize("cell", sorted(SEQUENTIAL))
+def test_sequential_layout_is_drc_clean_and_matches_its_schematic(signoff, cell):
+    assert signoff[("drc", cell)].clean, signoff[("drc", cell)].summary()
+    assert signoff[("lvs", cell)].match, signoff[("lvs", cell)].summary()
 
 
 @pytest.fixture(scope="module")

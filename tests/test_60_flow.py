@@ -29,8 +29,7 @@ DESIGN = "datapath_block"
 # Kit cells ABC would take in place of two of ours at the same area (config.mk REDIT_KIT_RIVALS)
 RIVALS = ("sg13g2_and2_2", "sg13g2_or2_2")
 # The damaged LVS cases: two pins of an asymmetric cell of ours swapped in the CDL.
-SWAPS = {"mux2": ("redit_mux2_1", "A0", "A1"), "nand2": ("redit_nand2_1", "A", "B"),
-         "sdfq": ("redit_sdfq_1", "D", "SCD")}
+SWAPS = {"mux2": ("redit_mux2_1", "A0", "A1"), "nand2": ("redit_nand2_1", "A", "B")}
 
 
 @pytest.fixture(scope="session")
@@ -60,20 +59,14 @@ def test_twins_cover_the_catalog_and_the_config():
     """KIT_TWIN names every cell of redit/catalog.py, and config.mk lists the same cells."""
     assert set(flowrun.KIT_TWIN) == set(CELLS), "redit/flowrun.py KIT_TWIN is not the catalog"
     for ours, twin in flowrun.KIT_TWIN.items():
-        assert twin == flowrun.REGISTER_TWIN.get(ours, "sg13g2_" + ours.removeprefix("redit_"))
+        assert twin == "sg13g2_" + ours.removeprefix("redit_")
     config = (flowrun.FLOW_SRC / DESIGN / "config.mk").read_text()
     listed = re.search(r"^REDIT_CELLS = (.*?)(?<!\\)$", config, re.M | re.S).group(1)
-    assert sorted(listed.replace("\\", " ").split()) == sorted(set(flowrun.OUR_CELLS) - set(flowrun.REGISTER_TWIN))
-    registers = re.search(r"^REDIT_KIT_REGISTERS = (.*?)(?<!\\)$", config, re.M | re.S).group(1)
-    assert set(flowrun.REGISTER_TWIN.values()) <= set(registers.replace("\\", " ").split())
+    assert sorted(listed.replace("\\", " ").split()) == sorted(flowrun.OUR_CELLS)
 
 
 CONFIG_NAMES = ("DONT_USE_CELLS", "MIN_BUF_CELL_AND_PORTS", "BUFFER_PORTS_ARGS", "CTS_BUF_LIST",
-                "CORNERS", "ADDITIONAL_LEFS", "FILL_CELLS", "PRE_FLOORPLAN_TCL", "LATCH_MAP_FILE")
-# every kit register (config.mk REDIT_KIT_REGISTERS) is dont_use: the registers are ours
-KIT_REGISTERS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2", "sg13g2_dlhq_1",
-                 "sg13g2_dlhr_1", "sg13g2_dlhrq_1", "sg13g2_dllr_1", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1",
-                 "sg13g2_sdfrbp_1", "sg13g2_sdfrbp_2", "sg13g2_sdfrbpq_1", "sg13g2_sdfrbpq_2")
+                "CORNERS", "ADDITIONAL_LEFS", "FILL_CELLS", "PRE_FLOORPLAN_TCL")
 
 
 def config_problems(config: Path = None, case: str = "ours") -> list:
@@ -83,8 +76,7 @@ def config_problems(config: Path = None, case: str = "ours") -> list:
     run = flowrun.FlowRun(DESIGN, kit.run_dir("test", "flow_config", case), lib_dir=kit.LIB_DIR)
     got = flowrun.make_variables(run, CONFIG_NAMES, config=config)
     dont_use = got["DONT_USE_CELLS"].split()
-    bad = [f"{t} is not dont_use" for t in dict.fromkeys(list(flowrun.KIT_TWIN.values()) + list(RIVALS)
-                                                          + list(KIT_REGISTERS)) if t not in dont_use]
+    bad = [f"{t} is not dont_use" for t in list(flowrun.KIT_TWIN.values()) + list(RIVALS) if t not in dont_use]
     bad += [f"{c} of ours is dont_use" for c in dont_use if c.startswith("redit_")]
     bad += [f"the platform's {c} is not dont_use" for c in
             ("sg13g2_lgcp_1", "sg13g2_sighold", "sg13g2_slgcp_1", "sg13g2_dfrbp_2") if c not in dont_use]
@@ -94,9 +86,6 @@ def config_problems(config: Path = None, case: str = "ours") -> list:
     bad += [f"{k} = {got[k]!r}, expected {v!r}" for k, v in want.items() if got[k].split() != v.split()]
     if not got["ADDITIONAL_LEFS"].endswith("lef/redit_sg13g2.lef"):
         bad.append(f"ADDITIONAL_LEFS = {got['ADDITIONAL_LEFS']!r}")
-    latches = Path(got["LATCH_MAP_FILE"])
-    if not (latches.is_file() and "redit_dlhq_1" in latches.read_text() and "sg13g2_" not in latches.read_text()):
-        bad.append(f"LATCH_MAP_FILE {latches} does not map latches onto redit_dlhq_1 alone")
     hook = Path(got["PRE_FLOORPLAN_TCL"])
     if not (hook.is_file() and "set_dont_use" in hook.read_text()):
         bad.append(f"PRE_FLOORPLAN_TCL {hook} does not apply DONT_USE_CELLS in floorplan")
@@ -142,16 +131,10 @@ def test_kit_only_config_loads_nothing_of_ours(kit_root):
     assert got["CTS_BUF_LIST"].split() == ["sg13g2_buf_2"]
 
 
-def test_block_instantiates_no_cell_by_hand_but_the_scan_flop():
-    """Synthesis maps every gate and register; the scan chain is written out (this flow runs no
-    DFT step), through the one macro that names the scan flop: ours, or the kit's in the
-    kit-only run."""
+def test_block_instantiates_no_cell_by_hand():
     text = (flowrun.FLOW_SRC / DESIGN / f"{DESIGN}.v").read_text()
     code = re.sub(r"//.*", "", text)
-    macros = re.findall(r"^`define REDIT_SCAN_FLOP\(.*$", code, re.M)
-    assert [re.search(r"\b(redit|sg13g2)_\w+", m).group(0) for m in macros] == ["sg13g2_sdfrbpq_1", "redit_sdfq_1"]
-    rest = re.sub(r"^`define REDIT_SCAN_FLOP\(.*$", "", code, flags=re.M)
-    assert not re.search(r"\b(redit|sg13g2)_\w+", rest), "the block must be synthesised, not hand-built"
+    assert not re.search(r"\b(redit|sg13g2)_\w+", code), "the block must be synthesised, not hand-built"
 
 
 # ----------------------------------------------------------------------------- the routed block
@@ -335,24 +318,3 @@ def test_reference_check_catches_a_changed_figure(block):
                stale_figures(text, _shifted(fig, "power_total", fig["power_total"] * 0.005)))
     assert any(s.startswith("redit_mux2_1") for s in stale_figures(text, _shifted(fig, "count_mux2_1", 1)))
     assert any(s.startswith("cell area") for s in stale_figures(text, _shifted(fig, "area_liberty", 0.02)))
-
-
-def test_block_registers_are_ours_and_timed(block):
-    """Every register is one of ours, and OpenSTA's worst setup, hold, recovery and removal
-    check at the registers ends at one of ours, met at every corner (SPEC.md "Timing
-    environment"); the reported paths show our cells' library setup and hold times."""
-    registers = set(flowrun.REGISTER_TWIN) & set(flowrun.OUR_CELLS)
-    assert registers == set(flowrun.REGISTER_TWIN), "the block runs with all four registers of ours"
-    kit_registers = {m: n for m, n in block.cells.items() if m in KIT_REGISTERS}
-    assert not kit_registers, f"kit registers in 6_final.v: {kit_registers}"
-    checks = block.sta["registers"]
-    assert list(checks) == list(expected()["corners"]), checks
-    for corner, kinds in checks.items():
-        assert set(kinds) == {"setup", "hold", "recovery", "removal"}, (corner, kinds)
-        for kind, check in kinds.items():
-            assert check["cell"] in registers, (corner, kind, check)
-            assert check["slack"] > 0, (corner, kind, check)
-    paths = block.sta["register_paths"]
-    for line in ("library setup time", "library hold time"):
-        assert line in paths, paths
-    assert re.search(r"\((" + "|".join(sorted(registers)) + r")\)", paths), paths

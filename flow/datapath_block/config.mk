@@ -28,16 +28,9 @@ REDIT_KIT_TWINS = $(patsubst redit_%,sg13g2_%,$(REDIT_CELLS))
 # or2_2 are as large as our and2_1/or2_1, 2.88 um, with twice the drive): left usable, ours
 # would never be chosen, and the block must use every cell of ours (SPEC.md, CI step 6).
 REDIT_KIT_RIVALS = sg13g2_and2_2 sg13g2_or2_2
-# The kit's flip-flops and latches (every cell with an ff or latch group in its Liberty but the
-# clock gates, which the platform already makes dont_use): the registers are ours.
-REDIT_KIT_REGISTERS = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_dfrbpq_2 \
-                      sg13g2_dlhq_1 sg13g2_dlhr_1 sg13g2_dlhrq_1 sg13g2_dllr_1 sg13g2_dllrq_1 \
-                      sg13g2_sdfbbp_1 sg13g2_sdfrbp_1 sg13g2_sdfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfrbpq_2
 
 ifeq ($(REDIT_KIT_ONLY),1)
   REDIT_BUF_PREFIX = sg13g2
-  # the RTL names the kit's scan flop in this run
-  export VERILOG_DEFINES = -D KIT_ONLY
 else
   REDIT_BUF_PREFIX = redit
   # Extra row cells: this platform reads ADDITIONAL_{TYP,SLOW,FAST}_LIBS into
@@ -54,10 +47,7 @@ else
   # Synthesis, placement, resizing, CTS and hold repair use ours in place of the kit's cells
   # of the same function: those are dont_use (with the platform's own list), ours never.
   export DONT_USE_CELLS += $(filter-out $(patsubst redit_%,sg13g2_%,$(REDIT_KIT_CELLS)),$(REDIT_KIT_TWINS)) \
-                           $(REDIT_KIT_RIVALS) $(REDIT_KIT_REGISTERS) $(REDIT_KIT_CELLS)
-  # yosys maps a latch through the platform's cells_latch.v (the kit's dlhq_1): ours instead
-  # (override: the platform config, read after this file, assigns it with '=')
-  override export LATCH_MAP_FILE = $(REDIT_FLOW_DIR)cells_latch.v
+                           $(REDIT_KIT_RIVALS) $(REDIT_KIT_CELLS)
   ifneq ($(filter redit_buf_1 redit_buf_2,$(REDIT_KIT_CELLS)),)
     REDIT_BUF_PREFIX = sg13g2
   endif

@@ -125,8 +125,8 @@ def run_sequential(args, parser) -> int:
         return 0
     if args.schematic:
         args.netlist = "schematic"
-    source = args.netlist or sequential.SOURCE
-    if source not in sequential.SOURCES:
+    source = args.netlist or sequential.SOURCE     # None: each cell's own (extracted once drawn)
+    if source is not None and source not in sequential.SOURCES:
         parser.error(f"--netlist with --sequential is one of {sequential.SOURCES}")
     area_of = load_function(args.area_from) if args.area_from else None
     areas = {spec.name: sequential_area(spec.name, area_of, source) for spec in specs}

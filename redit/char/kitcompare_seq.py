@@ -251,7 +251,7 @@ def measure(cells, root: Path = None, corners=CORNERS) -> dict:
         ours = sequential.netlist_path(name)
         theirs = tied_netlist(kitcompare.kit_extracted(twin_name, root / "netlists"), twin_name, ties,
                               root / "netlists" / name)
-        entry = found[name] = {"twin": twin_name, "source": sequential.SOURCE, "figures": {}}
+        entry = found[name] = {"twin": twin_name, "source": sequential.default_source(name), "figures": {}}
         for corner in corners:
             for who, s, netlist in (("ours", spec, ours), ("kit", twin, theirs)):
                 for (kind, item, edge), value in measure_cell(s, netlist, corner, root / name / who / corner.label).items():

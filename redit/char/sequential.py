@@ -25,15 +25,21 @@ from redit.char.seqmodel import Behaviour
 from redit.kit import run_dir
 
 SOURCES = ("schematic", "extracted")
-# the layouts exist: their Magic extraction, like the combinational cells
-SOURCE = os.environ.get("REDIT_SEQ_NETLIST", "extracted")
+# "extracted" for a cell of the library (drawn by redit.layout.library, extracted by make pex),
+# "schematic" for one still outside it; REDIT_SEQ_NETLIST sets one source for every cell
+SOURCE = os.environ.get("REDIT_SEQ_NETLIST")
 CONSTRAINT_POINTS = 3     # slews per constraint table axis (3 x 3 tables), see constraint_slews
 SIDES = "all"             # every sensitising state: the table holds the worst, as the bench measures (see seqconstraint.items)
 WIDEN = 3                 # times a bracket whose ends do not fail/pass is doubled before giving up
 
 
+def default_source(cell: str) -> str:
+    from redit.layout.library import GENERATORS
+    return SOURCE or ("extracted" if cell in GENERATORS else "schematic")
+
+
 def netlist_path(cell: str, source: str = None) -> Path:
-    source = source or SOURCE
+    source = source or default_source(cell)
     if source == "schematic":
         return netlists.schematic_netlist(cell)
     if source == "extracted":
@@ -184,17 +190,17 @@ class Quiet:
 def characterise(cells, corners, source: str = None, root: Path = None, points: int = None,
                  steps: int = None, sides: str = None) -> dict:
     """{cell: {corner: SeqResult}} for `cells` (CellSpecs with a sequential group)."""
-    source = source or SOURCE
     steps = seqconstraint.STEPS if steps is None else steps
     root = Path(root or run_dir("char", "seq"))
     cslews = constraint_slews(points)
     results, jobs, searches = {}, [], []
     for spec in cells:
         netlist = netlist_path(spec.name, source)
+        cell_source = source or default_source(spec.name)
         beh = Behaviour(spec)
         slews, loads = kitref.grid(spec.name)
         for corner in corners:
-            result = SeqResult(spec, corner, source, tuple(slews), tuple(loads), cslews)
+            result = SeqResult(spec, corner, cell_source, tuple(slews), tuple(loads), cslews)
             results.setdefault(spec.name, {})[corner.name] = result
             folder = root / spec.name / corner.label
             jobs += plan_tables(result, netlist, folder)
@@ -205,7 +211,7 @@ def characterise(cells, corners, source: str = None, root: Path = None, points: 
                 searches.append(search)
     start = time.perf_counter()
     print(f"[redit.char] sequential: {', '.join(s.name for s in cells)} at {', '.join(c.name for c in corners)} "
-          f"on {source}: {len(jobs)} table decks, {len(searches)} constraint searches x (1 + {steps}) probes, "
+          f"on {source or 'each cell's netlist (extracted once drawn)'}: {len(jobs)} table decks, {len(searches)} constraint searches x (1 + {steps}) probes, "
           f"{ngspice.pool_size(10 ** 6)} cores", file=sys.stderr, flush=True)
 
     def probe(search, x, tag):

@@ -6,7 +6,7 @@ import sys
 import time
 
 from redit import kit
-from redit.catalog import CELLS
+from redit.catalog import CELLS, SEQUENTIAL
 from redit.compiler.build import compile_cell
 from redit.layout.draw import write_gds
 from redit.views.spice import CDL, parse_cdl
@@ -16,13 +16,15 @@ GENERATORS = {name: None for name in CELLS}   # every catalogued cell is compile
 
 
 def compiled(name):
-    """The compiled cell (placement, routes and drawing) of a catalogued cell."""
-    if name not in CELLS:
-        raise SystemExit(f"unknown cell {name!r}; redit/catalog.py knows: {', '.join(sorted(CELLS))}")
+    """The compiled cell (placement, routes and drawing) of a catalogued cell (a sequential
+    one too, before it joins the library)."""
+    spec = CELLS.get(name) or SEQUENTIAL.get(name)
+    if spec is None:
+        raise SystemExit(f"unknown cell {name!r}; redit/catalog.py knows: {', '.join(sorted(CELLS) + sorted(SEQUENTIAL))}")
     subckts = parse_cdl()
     if name not in subckts:
         raise SystemExit(f"{CDL}: no .SUBCKT {name}; write its schematic there first")
-    return compile_cell(subckts[name], CELLS[name].port_order, HINTS.get(name), CELLS[name].outputs)
+    return compile_cell(subckts[name], spec.port_order, HINTS.get(name), spec.outputs)
 
 
 def drawings(names=None):
