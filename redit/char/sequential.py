@@ -211,7 +211,7 @@ def characterise(cells, corners, source: str = None, root: Path = None, points: 
                 searches.append(search)
     start = time.perf_counter()
     print(f"[redit.char] sequential: {', '.join(s.name for s in cells)} at {', '.join(c.name for c in corners)} "
-          f"on {source or 'each cell's netlist (extracted once drawn)'}: {len(jobs)} table decks, {len(searches)} constraint searches x (1 + {steps}) probes, "
+          f"on {source or 'its own netlist (extracted once drawn)'}: {len(jobs)} table decks, {len(searches)} constraint searches x (1 + {steps}) probes, "
           f"{ngspice.pool_size(10 ** 6)} cores", file=sys.stderr, flush=True)
 
     def probe(search, x, tag):
