@@ -95,8 +95,11 @@ def test_liberty_for_every_corner_from_the_switched_netlist(c):
     text = seqliberty.seq_path(c).read_text()
     cells = libparse.parse_text(text).one("library").sub("cell")
     assert sorted(cell.args[0] for cell in cells) == NAMES
-    assert text.count(f"characterised on {sequential.source_text(sequential.SOURCE)}") == len(NAMES), \
-        f"not characterised on {sequential.SOURCE}: run python -m redit.char --sequential"
+    for name in NAMES:
+        source = sequential.default_source(name)
+        block = text[text.index(f"cell ({name})"):]
+        assert f"characterised on {sequential.source_text(source)}" in block.split("cell (")[1], \
+            f"{name} not characterised on {source}: run python -m redit.char --sequential"
 
 
 @pytest.mark.parametrize("c", CORNERS, ids=[c.name for c in CORNERS])
@@ -343,7 +346,10 @@ def test_mid_table_point_near_its_limit(kit_root):
 # ---- the netlist switch ---------------------------------------------------------------------------
 
 def test_netlist_source_switch(kit_root):
-    assert sequential.SOURCE in sequential.SOURCES
+    assert sequential.SOURCE in sequential.SOURCES + (None,)
+    # a cell outside the library is characterised on its schematic, one inside on its layout
+    assert sequential.default_source("redit_dfq_1") == ("extracted" if "redit_dfq_1" in CELLS else "schematic") \
+        if sequential.SOURCE is None else sequential.SOURCE
     path = sequential.netlist_path("redit_dfq_1", "schematic")
     assert netlist.subckt_ports(path, "redit_dfq_1") == SEQUENTIAL["redit_dfq_1"].port_order
     extracted = netlist.pex_path("redit_dfq_1")
