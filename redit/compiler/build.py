@@ -18,7 +18,7 @@ WIDENED = 4              # best placements of one width tried again with one mor
 SPACERS = 2              # gate pitches the compiler may add for room to wire
 OUTPUT_ACCESS = 2        # via-reachable nodes the router keeps on each output pin
 AREA_RETRIES = 3         # routes of one placement that keep more room around a net short of M1.d
-ROOM_BASES = 8           # placements widened where the router ran out of room
+ROOM_BASES = 4           # placements widened where the router ran out of room
 ROOM_SPACERS = 8         # empty gate pitches added that way at most
 # Metal2 steps of this cell that take a pin node's via room away when within one column:
 # Metal2 up the column always; the Via1 onto Mn beside a node at A or on the NMOS strap,
@@ -258,30 +258,35 @@ class Cell:
         empty gate pitch at the column boundary nearest the slot the router named (its most
         crowded place), up to ROOM_SPACERS of them. These routes may use the extended Metal2."""
         self.extended = True
-        for base in bases[:ROOM_BASES]:
+        # best first: the narrowest placement not yet tried (the earlier base among equals)
+        pending = []
+        for n, base in enumerate(bases[:ROOM_BASES]):
             slots = slots_of(base.columns, spacers=base.spacers)
             mark_contacts(slots, self.devices, set(self.ports) | set(SUPPLIES), single=True)
-            placement = Placement(base.cell, slots, base.columns, base.spacers)
-            for _ in range(ROOM_SPACERS + 1):
-                signature = (_signature(placement.slots), True)
-                if signature not in self.errors:
-                    yield placement
-                error = self.errors.get(signature)
-                if error is None or error.column is None:
-                    break
-                placement = self._spaced_near(placement, error.column)
-                if placement is None:
-                    break
+            pending.append((len(slots), n, 0, Placement(base.cell, slots, base.columns, base.spacers)))
+        while pending:
+            pending.sort(key=lambda p: p[:2])
+            _, n, added, placement = pending.pop(0)
+            signature = (_signature(placement.slots), True)
+            if signature not in self.errors:
+                yield placement
+            error = self.errors.get(signature)
+            if error is None or error.column is None or added >= ROOM_SPACERS:
+                continue
+            wider = self._spaced_near(placement, error.column)
+            if wider is not None:
+                pending.append((len(wider.slots), n, added + 1, wider))
 
     def _spaced_near(self, placement, column):
         """The placement with an empty gate pitch added at the free column boundary nearest
         slot `column`, or None when every boundary has one."""
         gates = [k for k, slot in enumerate(placement.slots) if slot.kind == "gate"]
-        free = [i for i in range(1, len(placement.columns))
-                if i not in placement.spacers and placement.slots[gates[i] - 2].kind != "gap"]
+        # a boundary already opened takes a second pitch (the diffusion is cut there)
+        free = [i for i in range(1, len(placement.columns)) if placement.spacers.count(i) < 2]
         if not free:
             return None
-        i = min(free, key=lambda i: (abs(gates[i - 1] + gates[i] - 2 * column), i))
+        opened = lambda i: placement.spacers.count(i) + (placement.slots[gates[i] - 2].kind == "gap")
+        i = min(free, key=lambda i: (abs(gates[i - 1] + gates[i] - 2 * column) + 4 * opened(i), i))
         spacers = tuple(sorted(placement.spacers + (i,)))
         slots = slots_of(placement.columns, spacers=spacers)
         mark_contacts(slots, self.devices, set(self.ports) | set(SUPPLIES), single=True)

@@ -113,6 +113,15 @@ def slots_of(columns, spacers=()) -> list:
             # a band whose two sides carry one net keeps its diffusion through the gap
             gap.net = {b: right[b] if right[b] is not None and right[b] == left[b] else None for b in "np"}
             slots += [gap, diff(left)]
+            # a boundary named more than once (or a spacer at a break): one more empty pitch each
+            # time, the diffusion cut there
+            more = spacers.count(i) - (0 if _breaks_between(previous, column) else 1)
+            if more > 0:
+                gap.net = {"n": None, "p": None}
+                slots[-1].net = {"n": None, "p": None}
+                for _ in range(more - 1):
+                    slots += [Slot("gap"), diff({"n": None, "p": None})]
+                slots += [Slot("gap"), diff(left)]
         else:
             slots[-1].net = {b: slots[-1].net[b] if slots[-1].net[b] is not None else left[b] for b in "np"}
         gate = Slot("gate")

@@ -23,6 +23,7 @@ STALL = 40                # rounds without fewer shared nodes before giving up e
 # (first pressure, its growth per round, history added per round to a shared node)
 SCHEDULE = (0.5, 1.3, 1.0)
 SCHEDULE_EXTENDED = (1.0, 1.05, 3.0)   # slower, with more memory: for the crowded cells
+ROUNDS_EXTENDED, STALL_EXTENDED = 50, 25   # an extended route that fits mostly does in 20-45 rounds
 PIN_SEED = 2.0            # extended routes: Metal2 within a column of a pin's terminal costs this more
 # Metal2 costs several Metal1 steps: it is used only where Metal1 runs out
 COST = {"horizontal": {"A": 1.0, "B": 1.0, "N": 1.3, "P2": 1.3, "P": 1.3, "Mn": 3.0, "Mp": 3.0, "MA": 3.0, "MP2": 3.0},
@@ -295,7 +296,8 @@ class Router:
         usage, history, found = {}, {}, {}
         pressure, growth, learn = SCHEDULE_EXTENDED if self.extended else SCHEDULE
         fewest, stalled = None, 0
-        for _ in range(ROUNDS):
+        rounds, stall = (ROUNDS_EXTENDED, STALL_EXTENDED) if self.extended else (ROUNDS, STALL)
+        for _ in range(rounds):
             self.usage = usage      # the last round's node use, kept for a report of where nets met
             for net in nets:
                 for node in found.get(net, ((), ()))[0]:
@@ -340,14 +342,14 @@ class Router:
             pressure *= growth
             trouble = len(shared) + len(unreachable)
             fewest, stalled = (trouble, 0) if fewest is None or trouble < fewest else (fewest, stalled + 1)
-            if stalled >= STALL:
+            if stalled >= stall:
                 break
         if not shared:
             raise CompileError(f"{self.cell}: pins {unreachable} keep this cell's Metal2 beside every node "
                                f"a block router's via could use", column=self._middle(unreachable[0]))
         worst = max(shared, key=lambda n: (len(usage.get(n, ())), n))
         raise CompileError(f"{self.cell}: nets {sorted(usage.get(worst, ()))} still share column {worst[0]} "
-                           f"level {worst[1]} after negotiating: they do not fit", column=worst[0])
+                           f"level {worst[1]} after negotiating: they do not fit", column=self._crowded(shared))
 
     def pins_without_access(self, found, shifted, usage) -> list:
         """Pins none of whose nodes has room for a via (see reachable_nodes). A moved contact
@@ -373,6 +375,13 @@ class Router:
         (two branches meeting): the wire between them, not a notch under the spacing rule."""
         return {((k, level), (k + 1, level)) for k, level in nodes
                 if (k + 1, level) in nodes and (level in TRACKS or level in self.metal2)}
+
+    def _crowded(self, shared) -> int:
+        """The slot with the most shared nodes within two slots of it (the first of equals)."""
+        count = {}
+        for k, _ in shared:
+            count[k] = count.get(k, 0) + 1
+        return max(range(len(self.slots)), key=lambda k: (sum(count.get(j, 0) for j in range(k - 2, k + 3)), -k))
 
     def _middle(self, net) -> int:
         """The slot in the middle of a net's terminals."""
