@@ -73,7 +73,7 @@ def test_command_line_rejects_with_one_clear_line(subckt, says):
 
 def test_more_nets_than_tracks_names_the_cell_nets_and_column():
     """Eight inverter outputs all cross the middle of a 16-column cell: five Metal1 tracks and
-    two Metal2 tracks cannot carry them."""
+    the Metal2 tracks cannot carry them, even extended and with empty gate pitches added."""
     hint = json.loads((CASES / "crowded_hint.json").read_text())
     with pytest.raises(CompileError) as caught:
         compile_file(CASES / "crowded.cdl", "crowded", hint)
@@ -86,3 +86,41 @@ def test_command_line_reports_the_crowded_cell():
     done = cli(CASES / "crowded.cdl", "crowded", "--hint", CASES / "crowded_hint.json",
                "--gds", _folder("cli_bad") / "crowded.gds")
     assert done.returncode == 2 and "crowded:" in done.stderr and "column" in done.stderr, done.stderr
+
+
+def _sequential(name):
+    from redit.compiler.devices import transistors
+    from redit.catalog import SEQUENTIAL
+    from redit.template import sg13g2_template
+    from redit.views.spice import parse_cdl
+    t = sg13g2_template()
+    limits = {"n": t.nmos_top_max - t.nmos_bottom, "p": t.pmos_top_max - t.pmos_bottom}
+    spec = SEQUENTIAL[name]
+    return transistors(parse_cdl()[name], limits), set(spec.inputs + spec.outputs)
+
+
+def test_large_cell_placement_search_is_repeatable():
+    """Above the exhaustive search's limit the annealing search gives the same placements, in
+    the same order, every time (its seed comes from the cell's name)."""
+    from redit.compiler.place import SEARCH_LIMIT, _signature, pair_columns, searched
+    devices, pins = _sequential("redit_dfq_1")
+    assert len(pair_columns(devices)) > SEARCH_LIMIT
+    first, second = (searched("redit_dfq_1", devices, pins, {"VDD", "VSS"}) for _ in range(2))
+    assert len(first) > 1
+    assert [_signature(p.slots) for p in first] == [_signature(p.slots) for p in second]
+
+
+def test_diffusion_through_a_gap_is_contacted_once():
+    """An empty gate pitch put into the latch node x of the D latch keeps its diffusion through
+    in both bands; as one region it then needs one contact per band, not one each side."""
+    from redit.compiler.place import mark_contacts, placements, slots_of
+    devices, pins = _sequential("redit_dlhq_1")
+    order = [["MNC0", "MPC0"], ["MNC1", "MPC1"], ["MNF", "MPT"], ["MNT", "MPF"],
+             ["MNFD", "MPFD"], ["MNX", "MPX"], ["MNQ", "MPQ"]]
+    columns = placements("redit_dlhq_1", devices, pins, {"VDD", "VSS"}, order)[0].columns
+    for single, contacts in ((False, 2), (True, 1)):
+        slots = slots_of(columns, spacers=(3,))      # between MNF/MPT and MNT/MPF: node x
+        mark_contacts(slots, devices, pins | {"VDD", "VSS"}, single=single)
+        gap = next(k for k, slot in enumerate(slots) if slot.kind == "gap" and slot.net == {"n": "x", "p": "x"})
+        for band in "np":
+            assert [slots[k].contacted[band] for k in (gap - 1, gap + 1)].count(True) == contacts, (single, band)

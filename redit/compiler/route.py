@@ -1,4 +1,4 @@
-"""A maze router on the placement's grid: columns (slots) x levels, Metal1 only.
+"""A maze router on the placement's grid: columns (slots) x levels, Metal1 first.
 
 Vertical Metal1 runs at the columns, horizontal Metal1 on the tracks (N, A, B, P2, P). A
 node belongs to at most one net, and a net may not take a node whose neighbour in the next
@@ -11,7 +11,14 @@ GatPoly bar across the channel and need one contact between them. Nets are route
 growing tree to the nearest unreached terminal), all of them again each round, sharing of
 nodes priced ever higher (negotiated congestion, PathFinder) until no two nets touch, a fixed
 number of rounds. A net that cannot fit stops the build, naming the cell, the nets and the
-column."""
+column.
+
+Metal2 (OBS in the LEF) runs on the tracks Mn and Mp over the straps, reached by Via1 on a
+strap, and up a diffusion or gap column between them; it costs several Metal1 steps. A cell
+that cannot be wired so is routed again `extended`: Metal2 also over A and P2 (Via1 from those
+tracks), a slower negotiation with more memory, pin access negotiated from the first round.
+Every pin keeps channel nodes a block router's Via1 can reach (reachable_nodes), with room
+for the via and, extended, a way out of it on Metal2."""
 import heapq
 from dataclasses import dataclass, field
 
