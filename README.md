@@ -56,6 +56,19 @@ failed: an unknown device model, a pin without a device or a direction, or the n
 column where the router ran out of tracks. The library's own cells are compiled the same way
 (`make gds`), from `libs.ref/redit_sg13g2/cdl/redit_sg13g2.cdl`.
 
+## Sequential cells (not yet in the library)
+
+`redit_dfq_1`, `redit_dfrq_1`, `redit_dlhq_1` and `redit_sdfq_1` (catalog `SEQUENTIAL`) have
+hand-written schematics and compile like the rest; `tests/test_59_sequential_damage.py` signs
+their layouts off and catches their damaged copies. They join `CELLS` once their Liberty comes
+from the extracted layouts and the independent bench agrees with it:
+
+```
+.venv/bin/python -m redit.char --sequential [cells]          # lib/sequential/*.lib (schematic until they join)
+.venv/bin/python -m redit.crosscheck.seqcheck [cells]        # the independent bench against that Liberty
+.venv/bin/python -m redit.char.kitcompare_seq                # doc/cells_vs_kit_sequential.md
+```
+
 ## Checking the Liberty files by hand
 
 ```
@@ -79,7 +92,7 @@ make block-kit-reference                                      # both, fresh, the
 `flow/datapath_block` is a registered 8-bit datapath written as plain RTL. Its `config.mk` makes
 the kit's cell of the same function as each of ours dont_use and names ours wherever the flow
 names a buffer, so synthesis, port buffering, repair and CTS place ours
-(`flow/datapath_block/README.md` gives each setting and the cells the block does not reach).
+(`flow/datapath_block/README.md` gives each setting, and why the kit's and2_2/or2_2 are dont_use too).
 Run folders go under `build/flow/<run>/` and `summary.txt` there prints the count of each of our
 cells. `doc/block_vs_kit.md` holds the area, the slack per corner, the typ power, the cell counts
 and the wall time of both runs. Code writes it and test_60 compares its ours column with the
