@@ -61,6 +61,19 @@ def spice_outputs(spec, netlist: Path, corner, vectors, folder: Path) -> list:
     return [{pin: level(values[f"v{k}_{n}"]) for k, pin in enumerate(spec.outputs)} for n in range(len(vectors))]
 
 
+def icarus(lines, verilog: Path, folder: Path) -> str:
+    """Icarus Verilog on the bench `lines` (folder/bench.v) with the library's `verilog`
+    (specify blocks on): what the bench printed (also in folder/vvp.out)."""
+    (folder / "bench.v").write_text("\n".join(lines))
+    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", "bench.v", str(Path(verilog).resolve())],
+                              cwd=folder, capture_output=True, text=True)
+    if compiled.returncode:
+        raise RuntimeError(f"iverilog failed on {verilog}:\n{compiled.stderr}")
+    ran = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=folder, capture_output=True, text=True)
+    (folder / "vvp.out").write_text(ran.stdout + ran.stderr)
+    return ran.stdout
+
+
 def verilog_outputs(spec, verilog: Path, vectors, folder: Path) -> list:
     """The same vectors through the Verilog model in Icarus (with its specify delays)."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -74,14 +87,7 @@ def verilog_outputs(spec, verilog: Path, vectors, folder: Path) -> list:
         lines.append(f"    #{sample_ns:g} $display(\"{n} %b\", {{{', '.join(spec.outputs)}}});")
         lines.append(f"    #{period_ns - sample_ns:g};")
     lines += ["    $finish;", "  end", "endmodule", ""]
-    (folder / "bench.v").write_text("\n".join(lines))
-    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", "bench.v", str(Path(verilog).resolve())],
-                              cwd=folder, capture_output=True, text=True)
-    if compiled.returncode:
-        raise RuntimeError(f"iverilog failed on {verilog}:\n{compiled.stderr}")
-    ran = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=folder, capture_output=True, text=True)
-    (folder / "vvp.out").write_text(ran.stdout + ran.stderr)
-    rows = [line.split() for line in ran.stdout.splitlines() if line[:1].isdigit()]
+    rows = [line.split() for line in icarus(lines, verilog, folder).splitlines() if line[:1].isdigit()]
     outputs = []
     for _, bits in rows:
         outputs.append({pin: (int(b) if b in "01" else "x") for pin, b in zip(spec.outputs, bits)})

@@ -116,17 +116,22 @@ def condition(w: Writer, state: dict):
         w.attr("sdf_cond", " && ".join(f"{p} == 1'b{v}" for p, v in state.items()), quote=True)
 
 
+def leakage_groups(w: Writer, leakage):
+    """cell_leakage_power (the mean) and one leakage_power group per (state, power)."""
+    w.attr("cell_leakage_power", fmt(np.mean([p for _, p in leakage])))
+    for state, power in leakage:
+        w.open("leakage_power ()")
+        w.attr("value", fmt(power))
+        w.attr("when", when_string(state), quote=True)
+        w.close()
+
+
 def cell(w: Writer, result, area, area_source):
     spec = result.spec
     w.open(f"cell ({spec.name})")
     w.line(f"/* area from {area_source} */")
     w.attr("area", fmt(area))
-    w.attr("cell_leakage_power", fmt(np.mean([p for _, p in result.leakage])))
-    for state, power in result.leakage:
-        w.open("leakage_power ()")
-        w.attr("value", fmt(power))
-        w.attr("when", when_string(state), quote=True)
-        w.close()
+    leakage_groups(w, result.leakage)
     delays, powers = timing_groups(result, "delay"), timing_groups(result, "power")
     for output in spec.outputs:
         w.open(f"pin ({output})")

@@ -10,10 +10,10 @@ is far from the clock edges (a quarter period), so the test is about function, n
 Q is sampled just before every clock edge and just before every data change.
 """
 import random
-import subprocess
 from pathlib import Path
 
 from redit.char import bench, ngspice
+from redit.char.functional import icarus
 from redit.char.seqbench import DeckText, Dut
 from redit.char.seqmodel import Behaviour
 from redit.char.stimulus import FAST, Stimulus
@@ -107,14 +107,7 @@ def verilog_outputs(spec, verilog: Path, initial, found, samples, folder: Path) 
             now = t_ns
         lines.append(f"    {what} = 1'b{value};" if kind == 0 else f"    $display(\"{what} %b\", {out});")
     lines += ["    $finish;", "  end", "endmodule", ""]
-    (folder / "bench.v").write_text("\n".join(lines))
-    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", "bench.v", str(Path(verilog).resolve())],
-                              cwd=folder, capture_output=True, text=True)
-    if compiled.returncode:
-        raise RuntimeError(f"iverilog failed on {verilog}:\n{compiled.stderr}")
-    ran = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=folder, capture_output=True, text=True)
-    (folder / "vvp.out").write_text(ran.stdout + ran.stderr)
-    rows = dict(line.split() for line in ran.stdout.splitlines() if line[:1].isdigit())
+    rows = dict(line.split() for line in icarus(lines, verilog, folder).splitlines() if line[:1].isdigit())
     if len(rows) != len(samples):
         raise RuntimeError(f"vvp printed {len(rows)} samples for {len(samples)}; see {folder}/vvp.out")
     return [int(rows[str(n)]) if rows[str(n)] in "01" else "x" for n in range(len(samples))]

@@ -27,7 +27,6 @@ import numpy as np
 from redit.char import liberty, logic
 from redit.char.liberty import (CONSTRAINT_TEMPLATE, DELAY_TEMPLATE, MPW_TEMPLATE, PIN_POWER_TEMPLATE,
                                 POWER_TEMPLATE, Writer, condition, fmt)
-from redit.char.logic import when_string
 from redit.char.sequential import source_text
 from redit.kit import LIB_DIR, LIB_NAME
 
@@ -123,12 +122,7 @@ def cell(w: Writer, result, area, area_source):
     w.open(f"cell ({spec.name})")
     w.line(f"/* area from {area_source}; characterised on {source_text(result.source)} */")
     w.attr("area", fmt(area))
-    w.attr("cell_leakage_power", fmt(np.mean([p for _, p in result.leakage])))
-    for when, value in result.leakage:
-        w.open("leakage_power ()")
-        w.attr("value", fmt(value))
-        w.attr("when", when_string(when), quote=True)
-        w.close()
+    liberty.leakage_groups(w, result.leakage)
 
     w.open(f"pin ({out})")
     w.attr("direction", "output")
